@@ -14,7 +14,7 @@ OPGUESS_JOBS ?= 4
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: netlists opguess sim signoff test check channel
+.PHONY: netlists opguess sim signoff test check channel unit
 .DELETE_ON_ERROR:
 
 # A netlist counts as empty when it holds no device line
@@ -52,3 +52,10 @@ test:
 	tclsh tests/all.tcl
 
 check: netlists test signoff
+
+# unit conveyor and node-loading figures at the three corners (doc/unit.md)
+unit: netlists
+	for corner in tt slow_cold fast_hot; do \
+		signoff sim $(CONFIG) unit --corner $$corner --out build/unit/unit_$$corner; \
+		signoff sim $(CONFIG) loading --corner $$corner --out build/unit/loading_$$corner; \
+	done

@@ -1,5 +1,6 @@
 Polagil channel selection: tone at f0 and blocker at 3 f0, -40 dBm each
 .include spice/polagil.sp
+.include build/opguess/polagil.inc
 .param acode=0
 
 * setting enables, thermometer code

@@ -1,5 +1,6 @@
 Polagil input match: worst return loss at the RFIN pin from 150 MHz to 1 GHz
 .include spice/polagil.sp
+.include build/opguess/polagil.inc
 .param acode=0
 
 * setting enables, thermometer code

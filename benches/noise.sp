@@ -1,5 +1,6 @@
 Polagil noise: input-referred density at f0 of the setting
 .include spice/polagil.sp
+.include build/opguess/polagil.inc
 .param acode=0
 
 * setting enables, thermometer code

@@ -1,5 +1,6 @@
 Polagil power: supply, bias and enable sources with no input
 .include spice/polagil.sp
+.include build/opguess/polagil.inc
 .param acode=0
 
 * setting enables, thermometer code

@@ -4,22 +4,23 @@ Polagil stress fixture: supply ramp, then tone and blocker at -25 dBm each
 * acode comes from the run's header, and a default here would override it.
 .param f0={(1 + acode)*200e6}
 
-* setting enables, supply and references, all ramped from 0 in 1 us
+* setting enables, supply and references, all ramped from 0 in 300 ns
 .param en0={acode >= 1 ? vdd_dig : 0}
 .param en1={acode >= 2 ? vdd_dig : 0}
 .param en2={acode >= 3 ? vdd_dig : 0}
-vdd vdd 0 pwl(0 0 1u {vdd})
-ven0 en0_drive 0 pwl(0 0 1u {en0})
+vdd vdd 0 pwl(0 0 300n {vdd})
+ven0 en0_drive 0 pwl(0 0 300n {en0})
 ren0 en0_drive en0 1k
-ven1 en1_drive 0 pwl(0 0 1u {en1})
+ven1 en1_drive 0 pwl(0 0 300n {en1})
 ren1 en1_drive en1 1k
-ven2 en2_drive 0 pwl(0 0 1u {en2})
+ven2 en2_drive 0 pwl(0 0 300n {en2})
 ren2 en2_drive en2 1k
-biptat 0 iptat i=50u*(273.15+temper)/300.15*min(time/1u, 1)
-biq 0 iq i=10u*(273.15+temper)/300.15*min(time/1u, 1)
+biptat 0 iptat i=50u*(273.15+temper)/300.15*min(time/300n, 1)
+biq 0 iq i=10u*(273.15+temper)/300.15*min(time/300n, 1)
 
-* tone and blocker, 35.57 mV peak EMF each (-25 dBm available), for the last 30 periods of f0
-.param burst_start={1.35u - 30/f0}
+* tone and blocker, 35.57 mV peak EMF each (-25 dBm available), for 30 periods of f0 after 450 ns
+.param burst_start=450n
+.param stop_time={burst_start + 30/f0}
 vtone src 0 sin(0 35.57m {f0} {burst_start})
 vblocker src tone_blocker sin(0 35.57m {3*f0} {burst_start})
 rsrc tone_blocker rfin_ac 50
@@ -32,6 +33,6 @@ rload rfout_ac 0 50
 * 1e12 ohm on every node draws picoamperes and adds no noise.
 .options reltol=1e-4 method=gear rshunt=1e12
 .param step_max={1/(60*f0)}
-.tran 10p 1.35u 0 {step_max} uic
+.tran 10p {stop_time} 0 {step_max} uic
 
 .end

@@ -1,5 +1,6 @@
 Polagil tuning: centre frequency and Q at the setting and at setting 0
 .include spice/polagil.sp
+.include build/opguess/polagil.inc
 .param acode=0
 
 * setting enables, thermometer code

@@ -1,4 +1,4 @@
-Polagil unit conveyor characterisation: R_X, Z/X transfer and node loading
+Polagil unit conveyor characterisation: R_X and the Z/X transfer
 .include spice/polagil_core.sp
 
 * rails as in the filter, from ideal sources in this bench only
@@ -10,23 +10,12 @@ bibu 0 ibu i=50u*(273.15+temper)/300.15
 
 * INT2-type unit: Y driven, X on VCM_HI, Z+ stage into a held node
 vy y 0 dc {0.62*vdd - 0.03} ac 1
+.csparam rail={0.62*vdd}
 vx x vcmh 0
 vz z zref 0
 vzref zref 0 {0.45*vdd - 0.05}
 xu y x zn zp ibu vdd 0 polagil_conv_int
 xs zn zp z vcp vdd 0 polagil_conv_zpos
-
-* core with B and L held, for the loading of each node
-bib1 0 ib1 i=50u*(273.15+temper)/300.15
-bib2 0 ib2 i=50u*(273.15+temper)/300.15
-bibf 0 ibf i=50u*(273.15+temper)/300.15
-biqq 0 iqq i=10u*(273.15+temper)/300.15
-vb b 0 dc {0.45*vdd - 0.05} ac {acb}
-vl l 0 dc {0.62*vdd - 0.03} ac {acl}
-.param acb=0 acl=0
-.csparam rail={0.62*vdd}
-xcore b l out vcm vcmh vcp ib1 ib2 ibf iqq 0 0 0 vdd 0 polagil_core
-rout out vcm 150
 
 .control
 * Y at zero X current
@@ -52,17 +41,5 @@ let zx_phase_200_deg = 180/pi*cph(zx)[1]
 let zx_phase_800_deg = 180/pi*cph(zx)[2]
 print rx0_ohm zx_gain_200 zx_phase_200_deg zx_gain_800 zx_phase_800_deg
 
-* node loading at 200 MHz, less the drawn capacitor
-alterparam acb=1
-reset
-ac lin 1 200meg 200meg
-let b_load_ff = 1e15*(imag(-i(vb))/(2*pi*200e6)) - 1000
-print b_load_ff
-alterparam acb=0
-alterparam acl=1
-reset
-ac lin 1 200meg 200meg
-let l_load_ff = 1e15*(imag(-i(vl))/(2*pi*200e6)) - 250
-print l_load_ff
 .endc
 .end

@@ -2,8 +2,9 @@ VCM_CORE and VCM_HI buffer stability and load steps
 
 * supplies and PTAT references
 vdd vdd 0 {vdd}
-iptat 0 iptat {50u*(273.15+temp)/300.15}
-iq 0 iq {10u*(273.15+temp)/300.15}
+biptat 0 iptat i=50u*(273.15+temper)/300.15
+biq 0 iq i=10u*(273.15+temper)/300.15
+.param acode=0
 
 xbias iptat iq vcm_core vcm_hi vcp vref_in vref_out ib_in ib_int1 ib_int2 ib_fb ib_out iq_q vdd 0 polagil_bias
 
@@ -16,22 +17,22 @@ xdout ib_out ib_out 0 0 sg13_hv_nmos w=20u l=4u ng=2
 xdq iq_q iq_q 0 0 sg13_hv_nmos w=4u l=4u ng=1
 
 * core load on VCM_CORE: band-pass and low-pass capacitors, conveyor draw, load step
-xcbp bp 0 cap_cmim w=32.5u l=32.5u
+xcbp bp 0 cap_cmim w=25.8u l=25.8u
 rbp vcm_core bp 90
-xclp lp 0 cap_cmim w=16.3u l=16.3u
-rlp vcm_core lp 300
-icore vcm_core 0 dc 0.2m
+xclp lp 0 cap_cmim w=12.9u l=12.9u
+rlp vcm_core lp 100
+icore vcm_core 0 dc {acode >= 3 ? 0.2m : 0.09m}
 iload vcm_core 0 pulse(0 0.5m 1u 100p 100p 2u 20u)
 
-* unit conveyor returns on VCM_HI: 8 enabled, then a 0.5 mA step
-ihi vcm_hi 0 dc 0.4m
+* unit conveyors on VCM_HI draw about 60 uA at |A| = 0 and 640 uA at |A| = 3
+ihi vcm_hi 0 dc {acode >= 3 ? 0.64m : 0.06m}
 ihistep vcm_hi 0 pulse(0 0.5m 5u 100p 100p 2u 20u)
 
-* Voltage injection in series with each buffer's 1k sense resistor, written in its Norton form: an
-* AC current across the resistor equals a series source of that current times the resistor. The
-* resistor is read at 10 Hz, where the input gate takes no current. One loop is driven at a time.
+* Voltage injection in series with the VCM_CORE buffer's 1k sense resistor, written in its Norton
+* form: an AC current across the resistor equals a series source of that current times the
+* resistor. The resistor is read at 10 Hz, where the input gate takes no current. VCM_HI is an
+* open-loop follower, so only its step response is measured.
 iinj vcm_core xbias.sense dc 0 ac 1
-iinjhi vcm_hi xbias.sense_hi dc 0 ac 0
 
 .options method=gear reltol=1e-4
 
@@ -49,18 +50,6 @@ meas ac vcm_ugf when loop_db=0 fall=1
 meas ac vcm_ugf_deg find loop_deg at=vcm_ugf
 let vcm_pm_deg = 180 + vcm_ugf_deg
 print vcm_pm_deg
-
-alter iinj acmag=0
-alter iinjhi acmag=1
-ac dec 40 10 3g
-let sense_ohm = real(v(xbias.sense_hi)[0] - v(vcm_hi)[0])
-let loop = sense_ohm/v(xbias.sense_hi) - 1
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-meas ac vcmhi_ugf when loop_db=0 fall=1
-meas ac vcmhi_ugf_deg find loop_deg at=vcmhi_ugf
-let vcmhi_pm_deg = 180 + vcmhi_ugf_deg
-print vcmhi_pm_deg
 
 tran 0.1n 8u 0 1n
 meas tran vcm_pre avg v(vcm_core) from=0.8u to=0.999u

@@ -6,8 +6,11 @@ namespace eval opguess {
     variable tolerance 1e-6
     variable script scripts/opguess.tcl
 
-    # Copied from the testbench fixture of benches/tuning.sp. Its options line (reltol=1e-4,
-    # gear, rshunt) is left out: with reltol=1e-4 the sweep stalls near 0.2 V in the bias cell.
+    # Copied from the testbench fixture of benches/tuning.sp, except its options line. With the
+    # bench's reltol=1e-4 the sweep stalls near 0.2 V in the bias cell, and at slow_cold it stalls
+    # there unless every node has a shunt (at 0.02 V with none, at 2.06 V for acode 3 with 1 Gohm).
+    # The 100 Mohm shunts draw tens of nanoamperes, far below the bias currents, so the guess
+    # stays close to the operating point of the benches.
     variable fixture {
 * setting enables, thermometer code
 .param en0={acode >= 1 ? vdd_dig : 0}
@@ -32,6 +35,8 @@ cin rfin_ac rfin 1n
 xdut rfin rfout iptat iq en0 en1 en2 vdd 0 polagil
 cout rfout rfout_ac 1n
 rload rfout_ac 0 50
+
+.options rshunt=1e8
 }
 }
 

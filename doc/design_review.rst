@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was read before any circuit work by reviewers who saw only the
+specification and the plan. Each finding below gives the failing case, its
+severity, what we changed, and the run that covers it. The third column of the
+last table says what the first cut showed; figures come from the schematic at
+tt unless a corner is named, and every run is named so it can be repeated.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The resonator equation carried the wrong sign on the L-to-B term, which
+       gives a real pole near +1.2e9 /s in a model written from it.
+     - latent
+     - Sign corrected (+(1 + f) G V_L into B). The circuit has one inversion in
+       the loop: INT1 sinks current from L as B rises, the Z+ stages source
+       current into B as L rises.
+     - ``tuning`` and ``step`` benches ring and decay at every setting (no
+       latch in the AC or transient runs). The model is not built yet, so its
+       own check is pending.
+   * - R2
+     - hv PMOS mirror poles near 1 to 2 GHz take all the damping at 800 MHz.
+     - blocking
+     - Unit conveyor with direct outputs: the npn collector (ZN) and the PMOS
+       drain (ZP) leave the cell with no mirror. INT1 drives L straight from
+       its npn collector; the Z+ stage uses one sg13_lv mirror under an hv
+       cascode and one npn mirror. Feedback weights are whole unit copies.
+       Series rppd in each capacitor adds a lead.
+     - ``make unit`` (bench ``unit``): Z/X phase at 200 and 800 MHz at three
+       corners, recorded in doc/unit.md. The loop still lags too much at
+       800 MHz; ``q_range`` and ``tuning_law`` stay pending.
+   * - R3
+     - A 30 GHz device rule did not meet the 0.2 rad loop budget.
+     - costs margin
+     - The budget is the loop's residual lag.
+     - As R2.
+   * - R4
+     - At -40 dBm and |A| = 0 one Q slice carries 6x its bias and the core
+       compresses.
+     - blocking
+     - CONV_IN has four quarter outputs, 1 + |A| of them into B.
+     - ``channel`` at every setting and corner; the -60 to -25 dBm sweep is
+       not run yet.
+   * - R5
+     - R_X0 with practical PMOS sizes is 360 to 400 ohm, so f0(0) falls low.
+     - blocking
+     - C sized from the measured R_X0 and node loading.
+     - ``make unit``: R_X0 and the loading of B and L at three corners
+       (doc/unit.md); ``f0_base`` at every corner.
+   * - R6
+     - Weighted outputs copy their unit's noise coherently; total 11 to
+       13.8 nV/rtHz.
+     - blocking
+     - Whole unit conveyors in the feedback conveyor.
+     - ``noise`` at |A| = 3, every corner. Per-device contributions are not
+       summed by block yet.
+   * - R7
+     - When an output half cuts off its collector rises toward VDD.
+     - blocking
+     - Every npn collector is tied to a node held below X + 1.5 V: the Z
+       nodes, the X rail of its own conveyor, an hv NMOS cascode, or VCM_HI.
+     - ``stress`` at every setting and corner.
+   * - R8
+     - Q slices with X on B balance at a different offset from INT1.
+     - blocking
+     - Q slices are unit conveyors wired like INT1 (Y on B, X on VCM_CORE)
+       at the same device sizes, and their DC sink at B is mirrored from the
+       slice's own current.
+     - ``tuning`` at every corner.
+   * - R9
+     - With no sg13_lv device the lv stress figure would be hollow.
+     - blocking
+     - The Z+ stages use sg13_lv mirrors, so the analog has lv devices. The
+       stress lister fails on an empty lv list (tests/stress.test).
+     - ``stress`` at every setting and corner.
+   * - R10
+     - Holding VCM_CORE below R_X0/50 needs 133 pF or 4.3 mA.
+     - costs area or power
+     - 199 pF of MIM on each rail, buffer current from the budget.
+     - ``vcm_stability``: step and ringing on VCM_CORE and VCM_HI. The 1 mA
+       injection run and the halved and doubled decoupling runs were not
+       repeated on the final bias block and stay open.
+   * - R11
+     - The 4 us startup run at 2.4 GHz is too long.
+     - costs CI time
+     - Stimulus from 2.8 us, only measured nodes saved, minutes set.
+     - CI time recorded in README.md.
+
+Cases from the second read
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - No row could show that the VCM_CORE buffer is stable: it rides under
+       the core, so RFOUT barely shows ringing, and the small-signal runs
+       linearise about a point that may not be stable.
+     - blocking
+     - VCM_CORE keeps its OTA loop and gets gated rows of its own; VCM_HI is
+       now an open-loop npn follower, so it has no loop to lose margin but
+       its step response is gated too.
+     - Bench ``vcm_stability`` at every corner with the DC load of |A| = 0
+       and 3: rows ``vcm_phase_margin`` (at least 45 degrees),
+       ``vcm_settling`` and ``vcmhi_settling`` (ringing 1 to 2 us after a
+       2 us load step at most 0.1 of the first 200 ns).
