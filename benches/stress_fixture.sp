@@ -18,9 +18,9 @@ ren2 en2_drive en2 1k
 biptat 0 iptat i=50u*(273.15+temper)/300.15*min(time/300n, 1)
 biq 0 iq i=10u*(273.15+temper)/300.15*min(time/300n, 1)
 
-* tone and blocker, 35.57 mV peak EMF each (-25 dBm available), for 30 periods of f0 after 450 ns
+* tone and blocker, 35.57 mV peak EMF each (-25 dBm available), from 450 ns to 600 ns (30 periods of f0 at |A| = 0, more above)
 .param burst_start=450n
-.param stop_time={burst_start + 30/f0}
+
 vtone src 0 sin(0 35.57m {f0} {burst_start})
 vblocker src tone_blocker sin(0 35.57m {3*f0} {burst_start})
 rsrc tone_blocker rfin_ac 50
@@ -33,6 +33,6 @@ rload rfout_ac 0 50
 * 1e12 ohm on every node draws picoamperes and adds no noise.
 .options reltol=1e-4 method=gear rshunt=1e12
 .param step_max={1/(60*f0)}
-.tran 10p {stop_time} 0 {step_max} uic
+.tran 10p 0.6u 0 {step_max} uic
 
 .end
