@@ -1,5 +1,7 @@
 # Operating-point guesses for the whole filter: .nodeset lines from a DC supply sweep per corner and setting
 
+source [file join [file dirname [file normalize [info script]]] kit.tcl]
+
 namespace eval opguess {
     variable acodes {0 1 2 3}
     variable step 0.02
@@ -44,19 +46,6 @@ proc opguess::fail {message} {
     return -code error -errorcode OPGUESS $message
 }
 
-proc opguess::read_file {file} {
-    if {![file readable $file]} {fail "cannot read $file"}
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc opguess::pdk_root {} {
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {return $::env(PDK_ROOT)}
-    return /opt/pdk
-}
-
 # Corners
 
 # Reads the [[corner]] tables of a limits file. Only the keys a corner uses are understood:
@@ -66,7 +55,7 @@ proc opguess::corners {file} {
     set current {}
     set inCorner 0
     set number 0
-    foreach line [split [read_file $file] \n] {
+    foreach line [split [kit::read_file $file] \n] {
         incr number
         set line [string trim [regsub {\s#.*$|^#.*$} $line {}]]
         if {$line eq ""} continue
@@ -109,7 +98,7 @@ proc opguess::corners {file} {
 }
 
 proc opguess::model_lines {corner} {
-    set models [file join [pdk_root] ihp-sg13g2 libs.tech ngspice models]
+    set models [file join [kit::pdk_root] ihp-sg13g2 libs.tech ngspice models]
     set process [dict get $corner process]
     set lines {}
     foreach {file section} [list cornerMOSlv.lib mos_$process cornerMOShv.lib mos_$process \
@@ -169,22 +158,13 @@ proc opguess::sweep_deck {corner acode netlists raw} {
     return "[join $lines \n]\n"
 }
 
-proc opguess::spiceinit {folder} {
-    set osdi [lsort [glob -nocomplain -directory [file join [pdk_root] ihp-sg13g2 libs.tech ngspice osdi] *.osdi]]
-    if {[llength $osdi] == 0} {fail "no OSDI models under [pdk_root]: set PDK_ROOT to the kit's installation"}
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue"
-    foreach file $osdi {puts $channel "osdi '$file'"}
-    close $channel
-}
-
 # Raw files
 
 # Reads an ngspice ascii raw file of one real plot and returns its variable names and last point.
 # Every value must be a finite number and every announced point must be complete.
 proc opguess::read_raw {file} {
     if {![file exists $file]} {fail "$file: no raw file (the sweep did not finish)"}
-    set text [read_file $file]
+    set text [kit::read_file $file]
     set header [string first "\nValues:\n" $text]
     if {$header < 0} {fail "$file: no Values section"}
 
@@ -358,7 +338,7 @@ proc opguess::main {arguments} {
             set channel [open [file join $folder sweep.sp] w]
             puts -nonewline $channel [sweep_deck $corner $acode $netlists sweep.raw]
             close $channel
-            spiceinit $folder
+            kit::spiceinit $folder {{set norefvalue}}
             lappend jobs [list $folder sweep.sp]
             lappend cases [list $corner $acode $folder]
         }

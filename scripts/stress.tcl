@@ -1,5 +1,7 @@
 # Device stress: largest npn13G2 VCE and sg13_lv terminal-pair voltage over a transient
 
+source [file join [file dirname [file normalize [info script]]] kit.tcl]
+
 namespace eval stress {
     variable kitSubckts {}
     variable ground {0 gnd}
@@ -165,14 +167,14 @@ proc stress::parse {text {source netlist}} {
 proc stress::kit_subckts {} {
     variable kitSubckts
     if {[dict size $kitSubckts]} {return $kitSubckts}
-    set folder [file join [pdk_root] ihp-sg13g2 libs.tech ngspice models]
+    set folder [file join [kit::pdk_root] ihp-sg13g2 libs.tech ngspice models]
     set files [glob -nocomplain -directory $folder *.lib]
     if {[llength $files] == 0} {
         fail "no model library in $folder: set PDK_ROOT to the kit's installation"
     }
     set kitSubckts [dict create]
     foreach file $files {
-        foreach card [cards [read_file $file] $file] {
+        foreach card [cards [kit::read_file $file] $file] {
             lassign $card where line
             if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
                 set ports [lsearch -all -inline -not [split [regsub -all {\s+} [regsub {(?i)params:.*|\S+=.*} $rest {}] { }]] {}]
@@ -181,13 +183,6 @@ proc stress::kit_subckts {} {
         }
     }
     return $kitSubckts
-}
-
-proc stress::pdk_root {} {
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        return $::env(PDK_ROOT)
-    }
-    return /opt/pdk
 }
 
 # Device lister
@@ -287,16 +282,8 @@ proc stress::device_nodes {devices} {
 
 # Deck writer
 
-proc stress::read_file {file} {
-    if {![file readable $file]} {fail "cannot read $file"}
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc stress::substitute {path root} {
-    set map [list {${ROOT}} $root {$ROOT} $root {${PDK_ROOT}} [pdk_root] {$PDK_ROOT} [pdk_root] \
+    set map [list {${ROOT}} $root {$ROOT} $root {${PDK_ROOT}} [kit::pdk_root] {$PDK_ROOT} [kit::pdk_root] \
         {${PDK}} ihp-sg13g2 {$PDK} ihp-sg13g2]
     return [string map $map $path]
 }
@@ -306,10 +293,10 @@ proc stress::substitute {path root} {
 # header brings the corner's own.
 proc stress::expand {file root {depth 0}} {
     if {$depth > 16} {fail "$file: .include nested deeper than 16 levels"}
-    set models [file normalize [file join [pdk_root] ihp-sg13g2 libs.tech ngspice models]]
+    set models [file normalize [file join [kit::pdk_root] ihp-sg13g2 libs.tech ngspice models]]
     set lines {}
     set first [expr {$depth == 0}]
-    foreach line [split [string map {\r {}} [read_file $file]] \n] {
+    foreach line [split [string map {\r {}} [kit::read_file $file]] \n] {
         if {$first} {
             lappend lines "* fixture: [string trim $line]"
             set first 0
@@ -458,7 +445,7 @@ proc stress::read_table {file count} {
     variable unset
     if {![file exists $file]} {fail "no peak table $file: the simulation wrote nothing"}
     set values {}
-    foreach line [split [read_file $file] \n] {
+    foreach line [split [kit::read_file $file] \n] {
         if {[string trim $line] eq ""} continue
         set value [lindex $line end]
         if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
@@ -502,21 +489,12 @@ proc stress::worst {devices table stopTime} {
 
 # ngspice runs
 
-proc stress::spiceinit {folder} {
-    set osdi [lsort [glob -nocomplain -directory [file join [pdk_root] ihp-sg13g2 libs.tech ngspice osdi] *.osdi]]
-    if {[llength $osdi] == 0} {fail "no OSDI models under [pdk_root]: set PDK_ROOT to the kit's installation"}
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck"
-    foreach file $osdi {puts $channel "osdi '$file'"}
-    close $channel
-}
-
 # signoff points SPICE_USERINIT_DIR at its own start-up file, with [spice] init, so that
 # one wins; a start-up file in the run folder would hide it.
 proc stress::ngspice {folder deck log} {
     file delete [file join $folder .spiceinit]
     if {![info exists ::env(SPICE_USERINIT_DIR)] || ![file exists [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]} {
-        spiceinit $folder
+        kit::spiceinit $folder
         set ::env(SPICE_USERINIT_DIR) $folder
     }
     set here [pwd]
@@ -526,7 +504,7 @@ proc stress::ngspice {folder deck log} {
 
     # ngspice exits 0 after most errors met inside .control, so the log decides too
     set log [file join $folder $log]
-    set text [expr {[file exists $log] ? [read_file $log] : ""}]
+    set text [expr {[file exists $log] ? [kit::read_file $log] : ""}]
     foreach pattern {{(?n)^.*Undefined parameter.*$} {(?n)^\s*(Error|ERROR)\M.*$} {(?n)^.*[Tt]imestep too small.*$} {(?n)^.*simulation\(s\) aborted.*$}
         {(?n)^.*Transient solution failed.*$}} {
         if {[regexp $pattern $text match]} {
@@ -578,7 +556,7 @@ proc stress::run {arguments} {
     set folder [file normalize [environment SIGNOFF_DIR]]
     set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unnamed corner"}]
 
-    set cells [read_file $netlist]
+    set cells [kit::read_file $netlist]
     set names [dict keys [dict get [parse $cells $netlist] subckts]]
     set body [drop_subckts [expand $fixture [pwd]] $names]
     set devices [list_devices "$cells\n$body" [dict get $options top] "$netlist + $fixture"]
@@ -604,7 +582,7 @@ proc stress::main {arguments} {
         list {
             lassign [options $arguments {top xdut}] options files
             if {[llength $files] == 0} {fail "usage: stress.tcl list NETLIST... ?-top xdut?"}
-            set text [join [lmap file $files {read_file $file}] \n]
+            set text [join [lmap file $files {kit::read_file $file}] \n]
             foreach device [list_devices $text [dict get $options top] [join $files +]] {
                 set terminals [lmap {terminal node} [dict get $device nodes] {
                     format %s=%s $terminal [expr {$node eq "0" ? 0 : "v($node)"}]
@@ -616,7 +594,7 @@ proc stress::main {arguments} {
             lassign [options $arguments {top xdut}] options files
             if {[llength $files] != 4} {fail "usage: stress.tcl deck FIXTURE NETLIST HEADER OUT ?-top xdut?"}
             lassign $files fixture netlist header out
-            set cells [read_file $netlist]
+            set cells [kit::read_file $netlist]
             set names [dict keys [dict get [parse $cells $netlist] subckts]]
             set body [drop_subckts [expand $fixture [pwd]] $names]
             set devices [list_devices "$cells\n$body" [dict get $options top] "$netlist + $fixture"]

@@ -11,7 +11,7 @@ file delete -force $scratch
 file mkdir $scratch
 
 proc listed {file} {
-    stress::list_devices [stress::read_file $file] xdut $file
+    stress::list_devices [kit::read_file $file] xdut $file
 }
 
 proc summary {devices} {
@@ -67,12 +67,12 @@ test lister-command {the command line exits non-zero on an empty lv list} -body 
 # Deck writer
 
 set fixtureBody [stress::expand $cases/stress_fixture.sp [pwd]]
-set fixtureDevices [stress::list_devices "[stress::read_file $cases/stress_cell.spice]\n$fixtureBody" xdut]
+set fixtureDevices [stress::list_devices "[kit::read_file $cases/stress_cell.spice]\n$fixtureBody" xdut]
 
 test deck-saves {the deck saves exactly the listed nodes} -body {
     stress::write_deck $scratch/deck.sp trial [list $fixtureBody] $fixtureDevices peaks.txt
     set saved {}
-    foreach line [split [stress::read_file $scratch/deck.sp] \n] {
+    foreach line [split [kit::read_file $scratch/deck.sp] \n] {
         if {[regexp {^\.save (.*)$} $line -> nodes]} {lappend saved {*}$nodes}
     }
     expr {[lsort $saved] eq [lmap node [stress::device_nodes $fixtureDevices] {format v(%s) $node}]}
@@ -117,7 +117,7 @@ proc finder_run {name order} {
     set folder $::scratch/$name
     file mkdir $folder
     set rows {}
-    foreach line [split [stress::read_file $::cases/waveforms.txt] \n] {
+    foreach line [split [kit::read_file $::cases/waveforms.txt] \n] {
         if {[string index $line 0] eq "#"} {
             set columns [lrange $line 2 end]
         } elseif {[llength $line]} {
@@ -185,7 +185,7 @@ test finder-nan {a value that is not a number fails} -body {
 
 set header $scratch/header.spice
 set channel [open $header w]
-set models [file join [stress::pdk_root] ihp-sg13g2 libs.tech ngspice models]
+set models [file join [kit::pdk_root] ihp-sg13g2 libs.tech ngspice models]
 puts $channel "* tt"
 foreach {library section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ
         cornerCAP.lib cap_typ cornerHBT.lib hbt_typ} {
@@ -209,7 +209,7 @@ test kit-run {npn13G2 and sg13_lv_nmos through ngspice with the kit} -body {
 test kit-failure {a simulation that fails makes the command fail} -body {
     set fixture $scratch/broken_fixture.sp
     set channel [open $fixture w]
-    puts $channel [string map {{0.36 * vdd} {0.36 * vdd_missing}} [stress::read_file $cases/stress_fixture.sp]]
+    puts $channel [string map {{0.36 * vdd} {0.36 * vdd_missing}} [kit::read_file $cases/stress_fixture.sp]]
     close $channel
     file copy -force $cases/stress_top.sp $scratch/stress_top.sp
     catch {command_run broken $fixture}
