@@ -50,7 +50,8 @@ Findings on the first plan
        compresses.
      - blocking
      - CONV_IN has four quarter outputs, 1 + |A| of them into B.
-     - ``channel`` at every setting and corner; the -60 to -25 dBm sweep is
+     - ``channel`` at every setting and corner. Unmet at |A| = 0 (13.2 dB at
+       tt): the core still compresses at -40 dBm. The -60 to -25 dBm sweep is
        not run yet.
    * - R5
      - R_X0 with practical PMOS sizes is 360 to 400 ohm, so f0(0) falls low.
@@ -63,21 +64,26 @@ Findings on the first plan
        13.8 nV/rtHz.
      - blocking
      - Whole unit conveyors in the feedback conveyor.
-     - ``noise`` at |A| = 3, every corner. Per-device contributions are not
-       summed by block yet.
+     - ``noise`` at |A| = 3, every corner: 30.0 nV/rtHz at tt, unmet.
+       Per-device contributions are not summed by block yet.
    * - R7
      - When an output half cuts off its collector rises toward VDD.
      - blocking
-     - Every npn collector is tied to a node held below X + 1.5 V: the Z
-       nodes, the X rail of its own conveyor, an hv NMOS cascode, or VCM_HI.
-     - ``stress`` at every setting and corner.
+     - Every npn collector is tied to a node meant to sit below X + 1.5 V:
+       the Z nodes, the X rail of its own conveyor, an hv NMOS cascode, or
+       VCM_HI.
+     - ``stress`` at every setting and corner. Unmet so far: at fast_hot a
+       disabled Q slice's npn reaches 2.59 V, because its collector floats
+       up under the cascode when the slice carries no current, and conv_in's
+       lv mirror diode sees 2.34 V during the supply ramp.
    * - R8
      - Q slices with X on B balance at a different offset from INT1.
      - blocking
      - Q slices are unit conveyors wired like INT1 (Y on B, X on VCM_CORE)
        at the same device sizes, and their DC sink at B is mirrored from the
        slice's own current.
-     - ``tuning`` at every corner.
+     - ``tuning`` at every corner. The DC run printing each Q slice's X
+       current at ss/85 C and ff/-40 C was not done.
    * - R9
      - With no sg13_lv device the lv stress figure would be hollow.
      - blocking

@@ -56,3 +56,20 @@ f0(0) at |A| = 3. Three recorded attempts:
 
 The rows stay pending with their best figures. A faster unit conveyor is the fix: the PMOS follower
 M2 and the lv mirror set most of the lag.
+
+## Channel selection fails at |A| = 0 and 1 (open)
+
+The channel bench at tt gives 13.2 dB at |A| = 0 and -23.0 dB at |A| = 1 (run A). At |A| = 0 the
+core compresses at -40 dBm: Q is about 7.5 and the damping of the single Q slice is small, so B
+swings too far. At |A| = 1 the filter oscillates in the transient near 3 f0: the same deck with both
+inputs at -76 dBm still gives -16.6 dB, although the AC run shows a clean peak with Q = 7.3. Not
+fixed yet. The next steps are a lower conv_in drive per setting, more damping at |A| = 0 and 1, and a
+look at the stability of the lead networks and the Q slices' filtered sinks at 1.2 GHz.
+
+## Disabled Q slice and conv_in lv diode over their ratings (open)
+
+The stress bench at fast_hot gives 2.59 V VCE on the Q3 of a disabled Q slice: with no current in
+the slice, its collector floats up under the hv NMOS cascode of the output stage. conv_in's lv
+mirror diode sees 2.34 V from drain to bulk during the supply ramp and the -25 dBm stimulus. Not
+fixed yet: the disabled slice needs its collector node clamped, and the lv diode a cascode that
+follows the supply ramp.
