@@ -101,7 +101,8 @@ Findings on the first plan
      - The 4 us startup run at 2.4 GHz is too long.
      - costs CI time
      - Stimulus from 2.8 us, only measured nodes saved, minutes set.
-     - CI time recorded in README.md.
+     - The whole CI run took 43 minutes on 8 cores (README.md); each startup
+       run at |A| = 3 took about 23 minutes, so the 30-minute aim is missed.
 
 Cases from the second read
 --------------------------

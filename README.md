@@ -47,19 +47,20 @@ polagil_conv_q, polagil_core and polagil) are SPICE above them in spice/.
 Every figure comes from the schematic (xschem netlists with estimated wire loads), with the
 sign-off command's own deck assembly. Runs: **A** is `make signoff` (`signoff run` on
 signoff/polagil.toml) stopped after the channel, tuning and step benches; **B** is `signoff sim` of
-one bench at every corner (match, noise, power, vcm_stability, tuning at slow_cold and fast_hot).
+one bench at every corner (match, noise, power, vcm_stability, stress at fast_hot); **C** is the
+whole CI run (`bash .ci/run` on a clean clone of this commit's parent).
 "op" means the operating point did not converge, so the row is not measured there.
 
 | row | limit | tt | slow_cold | fast_hot | met | run |
 |---|---|---|---|---|---|---|
 | channel_typical (dB), \|A\| = 0/1/2/3 | >= 15 | 13.2 / -23.0 / 32.0 / 18.6 | | | no | A |
 | channel (dB), \|A\| = 0/1/2/3 | >= 15 | as above | 11.4 / -21.8 / op / 24.8 | 15.0 / -10.6 / 4.6 / 22.4 | no | A |
-| tuning_law (%), \|A\| = 1/2/3 | <= 6 | 7.2 / 14.7 / 22.1 | 5.2 / op / op | 11.9 / 20.7 / 28.4 | no | A, B |
+| tuning_law (%), \|A\| = 1/2/3 | <= 6 | 7.2 / 14.7 / 22.1 | 5.2 / op / op | 11.9 / 20.7 / 28.4 | no | C |
 | tuning_law_mismatch (%), 16 samples | <= 6 | up to 14.9, some samples op | up to 24.2 | up to 22.2 | no | A, B |
-| f0_base (MHz) | 160 to 240 | 227.5 | about 209 | about 264 | no | A; corners inferred from the \|A\| = 1 runs of B |
-| q_range, \|A\| = 0/1/2/3 | 3.5 to 7 | 7.47 / 7.34 / 3.32 / 2.37 | - / 8.35 / op / op | - / 7.18 / 3.34 / 2.39 | no | A, B |
-| step_decays, \|A\| = 0/1/2/3 | <= 0.1 | 0.020 / - / 1.05 / - | 0.023 / 0.74 / - / - | - | no | A (stopped) |
-| startup (dB) | >= 15 | not run to the end | | | no | - |
+| f0_base (MHz) | 160 to 240 | 227.5 | 209.1 | 264.0 | no | C |
+| q_range, \|A\| = 0/1/2/3 | 3.5 to 7 | 7.47 / 7.34 / 3.32 / 2.37 | 6.53 / 8.35 / op / op | 8.74 / 7.18 / 3.34 / 2.39 | no | C |
+| step_decays, \|A\| = 0/1/2/3 | <= 0.1 | 0.020 / 0.74 / 1.05 / 0.88 | 0.023 / 0.74 / 0.37 / 0.33 | 0.019 / 0.95 / 0.46 / 0.41 | no | C |
+| startup (dB), \|A\| = 0/3 | >= 15 | 13.8 / 9.1 | 12.0 / 31.3 | 16.1 / 27.3 | no | C |
 | noise (nV/rtHz), \|A\| = 3 | <= 12 | 30.0 | op | 35.1 | no | B |
 | s11 (dB) | >= 10 | 16.1 to 16.2 | 15.5, 15.5, op, op | 16.9 to 17.0 | no (op) | B |
 | power (mW), \|A\| = 3 | <= 32 | 25.5 | | | yes | B |
@@ -71,7 +72,10 @@ one bench at every corner (match, noise, power, vcm_stability, tuning at slow_co
 
 The rows of the Verilog-A model, the logic and its flow are not built yet and have no figure.
 
-CI_TIME
+The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, run C) took 43 minutes on this
+machine's 8 cores, from 01:05 to 01:48, and ended SIGNOFF OPEN with the planted fault caught. That is
+over the 30-minute aim: the three startup runs at |A| = 3 took about 23 minutes each, and the tuning
+bench runs 60 simulations, 48 of them mismatch samples.
 
 ## Commands
 
