@@ -56,7 +56,7 @@ whole CI run (`bash .ci/run` on a clean clone of this commit's parent).
 | channel_typical (dB), \|A\| = 0/1/2/3 | >= 15 | 13.2 / -23.0 / 32.0 / 18.6 | | | no | A |
 | channel (dB), \|A\| = 0/1/2/3 | >= 15 | as above | 11.4 / -21.8 / op / 24.8 | 15.0 / -10.6 / 4.6 / 22.4 | no | A |
 | tuning_law (%), \|A\| = 1/2/3 | <= 6 | 7.2 / 14.7 / 22.1 | 5.2 / op / op | 11.9 / 20.7 / 28.4 | no | C |
-| tuning_law_mismatch (%), 16 samples | <= 6 | up to 14.9, some samples op | up to 24.2 | up to 22.2 | no | A, B |
+| tuning_law_mismatch (%), 16 samples at tt | <= 6 | 8 of 48 runs op; some runs print 50, 66.7 or 75 (suspect, see signoff/pending); others up to 14.9 | | | no | A, C |
 | f0_base (MHz) | 160 to 240 | 227.5 | 209.1 | 264.0 | no | C |
 | q_range, \|A\| = 0/1/2/3 | 3.5 to 7 | 7.47 / 7.34 / 3.32 / 2.37 | 6.53 / 8.35 / op / op | 8.74 / 7.18 / 3.34 / 2.39 | no | C |
 | step_decays, \|A\| = 0/1/2/3 | <= 0.1 | 0.020 / 0.74 / 1.05 / 0.88 | 0.023 / 0.74 / 0.37 / 0.33 | 0.019 / 0.95 / 0.46 / 0.41 | no | C |
