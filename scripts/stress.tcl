@@ -487,6 +487,14 @@ proc stress::worst {devices table stopTime} {
     return $result
 }
 
+# The fixture with the netlist's own subcircuits dropped, and the devices of both under TOP.
+proc stress::fixture_devices {fixture netlist top} {
+    set cells [kit::read_file $netlist]
+    set names [dict keys [dict get [parse $cells $netlist] subckts]]
+    set body [drop_subckts [expand $fixture [pwd]] $names]
+    return [list $body [list_devices "$cells\n$body" $top "$netlist + $fixture"]]
+}
+
 # ngspice runs
 
 # signoff points SPICE_USERINIT_DIR at its own start-up file, with [spice] init, so that
@@ -556,10 +564,7 @@ proc stress::run {arguments} {
     set folder [file normalize [environment SIGNOFF_DIR]]
     set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unnamed corner"}]
 
-    set cells [kit::read_file $netlist]
-    set names [dict keys [dict get [parse $cells $netlist] subckts]]
-    set body [drop_subckts [expand $fixture [pwd]] $names]
-    set devices [list_devices "$cells\n$body" [dict get $options top] "$netlist + $fixture"]
+    lassign [fixture_devices $fixture $netlist [dict get $options top]] body devices
     set stop [tran_stop $body]
 
     file mkdir $folder
@@ -594,10 +599,7 @@ proc stress::main {arguments} {
             lassign [options $arguments {top xdut}] options files
             if {[llength $files] != 4} {fail "usage: stress.tcl deck FIXTURE NETLIST HEADER OUT ?-top xdut?"}
             lassign $files fixture netlist header out
-            set cells [kit::read_file $netlist]
-            set names [dict keys [dict get [parse $cells $netlist] subckts]]
-            set body [drop_subckts [expand $fixture [pwd]] $names]
-            set devices [list_devices "$cells\n$body" [dict get $options top] "$netlist + $fixture"]
+            lassign [fixture_devices $fixture $netlist [dict get $options top]] body devices
             tran_stop $body
             write_deck $out "stress deck" [list ".include [file normalize $header]" \
                 ".include [file normalize $netlist]" $body] $devices stress_peaks.txt
