@@ -1,7 +1,9 @@
 # Design failures
 
 Each entry is a failure met while building the first cut, with its cause and the fix. Figures are from
-the schematic (xschem netlists with cparasitic wire loads) at tt unless a corner is named.
+the schematic at tt unless a corner is named. The first four entries and the three attempts come from
+design decks run while sizing (the core or the unit with ideal rails and bias currents), which are not
+kept in the repository; the two open entries come from runs A and C of README.md.
 
 ## Unit conveyor with mirrored Z outputs was too slow
 
