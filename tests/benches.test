@@ -1,4 +1,4 @@
-# Bench measurements on circuits with a known answer (tests/cases/benchcheck_*.sp)
+# Bench measurements on circuits with a known answer (tests/cases/*check_*.sp)
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -6,78 +6,131 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 
-# Run one known-answer deck in its own folder and return its name = value figures as a dict.
-proc runCheck {deck} {
-    set work [file join [pwd] build tests [file rootname [file tail $deck]]]
+proc readText {file} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# A case named benchcheck_BENCH_* runs benches/BENCH.sp with the filter's netlist and its
+# operating-point guesses left out, and the case's lines (a stand-in polagil subcircuit, parameters)
+# added before the final .end, where they override the bench's defaults as the run's header does.
+# Any other case runs as written. $ROOT names the project, as in a signoff run.
+proc assemble {case} {
+    set text [readText $case]
+    if {[regexp {^benchcheck_([a-z]+)_} [file tail $case] -> bench]} {
+        set lines [split $text \n]
+        set title [lindex $lines 0]
+        set body [join [lrange $lines 1 end] \n]
+        set deck [readText [file join $::root benches $bench.sp]]
+        set deck [regsub -all -line {^\.include (spice|build)/\S+\n} $deck ""]
+        set deck [regsub {^[^\n]*\n} $deck ""]
+        if {![regsub {\n\.end\s*$} $deck "\n$body\n.end\n" deck]} {
+            error "benches/$bench.sp does not end with .end"
+        }
+        set text "$title\n$deck"
+    }
+    return [string map [list {$ROOT} $::root] $text]
+}
+
+# Run one case in its own folder: its exit status, its name = value figures and its log
+proc runCase {case} {
+    set work [file join $::root build tests [file rootname [file tail $case]]]
     file delete -force $work
     file mkdir $work
     set init [open [file join $work .spiceinit] w]
     puts $init "set num_threads=1"
+    puts $init "setcs sourcepath = ( \$sourcepath '$::root' )"
     close $init
-    file copy -force $deck [file join $work deck.sp]
+    set deck [open [file join $work deck.sp] w]
+    puts -nonewline $deck [assemble $case]
+    close $deck
     set here [pwd]
     cd $work
-    catch {exec ngspice -b deck.sp -o run.log << ""} message
+    set status 0
+    if {[catch {exec ngspice -b deck.sp >& run.log < /dev/null} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            cd $here
+            error "ngspice did not run: $message"
+        }
+        set status [lindex $code 2]
+    }
     cd $here
-    if {![file exists [file join $work run.log]]} {error "ngspice wrote no log: $message"}
-    set log [open [file join $work run.log]]
-    set text [read $log]
-    close $log
+    set log [readText [file join $work run.log]]
     set figures [dict create]
-    foreach line [split $text \n] {
+    foreach line [split $log \n] {
         if {[regexp {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
             dict set figures $name $value
         }
     }
-    return $figures
+    return [list $status $figures $log]
 }
 
-# Expected figures from the deck's title line: "expect a = 1.0, b = 2.0"
-proc expected {deck} {
-    set handle [open $deck]
+# The title line says what a case must give:
+#   expect NAME = VALUE [+- SLACK[%]], ...   each figure printed, within 2% unless a slack is given
+#   fails with "MESSAGE"                      the run exits non-zero and a line of its log starts with MESSAGE
+proc judge {case} {
+    set handle [open $case]
     set title [gets $handle]
     close $handle
-    set result [dict create]
-    if {[regexp {expect (.*)} $title -> tail]} {
-        foreach {-> name value} [regexp -all -inline {([a-z_0-9]+) = ([-+0-9.]+)} $tail] {
-            dict set result $name $value
+    set want {}
+    foreach {-> name value slack percent} [regexp -all -inline \
+            {([a-z_0-9]+) = ([-+0-9.]+)(?: \+- ([0-9.]+)(%?))?} [lindex [split $title \"] 0]] {
+        if {$slack eq ""} {
+            set slack [expr {0.02*abs($value)}]
+        } elseif {$percent eq "%"} {
+            set slack [expr {$slack/100.0*abs($value)}]
         }
+        lappend want $name $value $slack
     }
-    return $result
-}
+    set failure ""
+    regexp {fails with "([^\"]+)"} $title -> failure
+    if {[llength $want] == 0 && $failure eq ""} {return "the title expects nothing"}
 
-# Every expected figure within 2% or 0.25 of its unit, whichever is larger
-proc agrees {deck} {
-    set want [expected $deck]
-    if {[dict size $want] == 0} {return "no expected figure in the title"}
-    set got [runCheck $deck]
-    foreach {name value} $want {
-        if {![dict exists $got $name]} {return "$name not printed"}
-        set read [dict get $got $name]
-        set slack [expr {max(0.02*abs($value), 0.25)}]
-        if {abs($read - $value) > $slack} {return "$name = $read, expected $value"}
+    lassign [runCase $case] status figures log
+    if {$failure ne ""} {
+        if {$status == 0} {return "the run passed"}
+        set said 0
+        foreach line [split $log \n] {
+            if {[string first $failure $line] == 0} {set said 1}
+        }
+        if {!$said} {return "the run failed without a line starting \"$failure\""}
+    } elseif {$status != 0} {
+        return "the run failed (exit $status)"
+    }
+    foreach {name value slack} $want {
+        if {![dict exists $figures $name]} {return "$name not printed"}
+        set read [dict get $figures $name]
+        if {abs($read - $value) > $slack} {return "$name = $read, expected $value +- $slack"}
     }
     return ok
 }
 
-foreach deck [lsort [glob -directory $cases benchcheck_*.sp]] {
-    test bench-[file rootname [file tail $deck]] "known answer of [file tail $deck]" -body {
-        agrees $deck
+foreach case [lsort [glob -directory $cases {{bench,peak,tone,fixture}check_*.sp}]] {
+    set name [file rootname [file tail $case]]
+    test bench-$name "known answer of $name" -body {
+        judge $case
     } -result ok
 }
 
-# A deck whose measure cannot run must not print the figure
-test bench-missing-peak {tuning measure on a flat response prints no f0} -body {
-    set deck [file join [pwd] build tests flat.sp]
-    file mkdir [file dirname $deck]
-    set in [open [file join $cases benchcheck_tuning.sp]]
-    set text [read $in]
-    close $in
-    regsub {lres rfout 0 106.1n\n} $text "" text
-    regsub {cres rfout 0 [^\n]*\n} $text "" text
-    set out [open $deck w]
-    puts -nonewline $out $text
-    close $out
-    dict exists [runCheck $deck] f0_mhz
-} -result 0
-
+# The benches take the shared fixture and scripts, not copies of them
+test bench-shared-files {every filter bench includes the fixture, and the peak benches source the scripts} -body {
+    set missing {}
+    foreach bench {channel tuning step startup noise match power kick} {
+        set text [readText [file join $root benches $bench.sp]]
+        if {![regexp -line {^\.include benches/fixture\.sp$} $text]} {lappend missing "$bench: fixture"}
+        if {[regexp -line {^(rsrc|xdut|rload|vdd) } $text]} {lappend missing "$bench: own copy of the fixture"}
+    }
+    foreach bench {channel tuning startup noise} {
+        set text [readText [file join $root benches $bench.sp]]
+        if {![regexp -line {^\s*source \$ROOT/benches/peak\.ngs$} $text]} {lappend missing "$bench: peak script"}
+        if {[regexp {gain\[index\] gt} $text]} {lappend missing "$bench: own peak search"}
+    }
+    foreach bench {channel startup} {
+        set text [readText [file join $root benches $bench.sp]]
+        if {![regexp -line {^\s*source \$ROOT/benches/tone\.ngs$} $text]} {lappend missing "$bench: tone script"}
+    }
+    set missing
+} -result {}

@@ -1,16 +1,9 @@
-Match measure on a known load at the pin, expect return_loss_db = 9.54 (|S11| = 1/3 across the band)
-vsrc src 0 dc 0 ac 1
-rsrc src rfin_ac 50
-cin rfin_ac rfin_sense 1n
-vpin rfin_sense rfin 0
-rdut rfin 0 100
-
-.control
-ac lin 851 150meg 1g
-let impedance = v(rfin)/i(vpin)
-let reflection = (impedance - 50)/(impedance + 50)
-let return_loss_db = vecmin(-db(reflection))
-print return_loss_db
-.endc
-
-.end
+Match on 100 ohm at the pin, expect return_loss_db = 9.54
+* |S11| = 1/3 across the band.
+.subckt polagil rfin rfout iptat iq en0 en1 en2 vdd vss
+rin rfin 0 100
+riptat iptat 0 10k
+riq iq 0 10k
+rout rfout 0 50
+.ends
+.param acode=0 vdd=3.3 vdd_dig=1.2

@@ -1,0 +1,39 @@
+* Polagil bench fixture around the filter, driven from node src
+
+* Supply, enables and references rise from 0 over ramp_time when a bench sets it, and hold their
+* DC value otherwise. The DC values serve every operating point either way.
+.param ramp_time=0
+.param ramp_end={max(ramp_time, 1p)}
+.param ramp_from={ramp_time > 0 ? 0 : 1}
+vramp ramp 0 dc 1 pwl(0 {ramp_from} {ramp_end} 1)
+
+* setting enables, thermometer code
+.param en0={acode >= 1 ? vdd_dig : 0}
+.param en1={acode >= 2 ? vdd_dig : 0}
+.param en2={acode >= 3 ? vdd_dig : 0}
+ven0 en0_drive 0 dc {en0} pwl(0 {ramp_from*en0} {ramp_end} {en0})
+ren0 en0_drive en0 1k
+ven1 en1_drive 0 dc {en1} pwl(0 {ramp_from*en1} {ramp_end} {en1})
+ren1 en1_drive en1 1k
+ven2 en2_drive 0 dc {en2} pwl(0 {ramp_from*en2} {ramp_end} {en2})
+ren2 en2_drive en2 1k
+
+* supply
+vdd vdd 0 dc {vdd} pwl(0 {ramp_from*vdd} {ramp_end} {vdd})
+
+* PTAT references, each through a sense source
+viptat 0 iptat_return 0
+biptat iptat_return iptat i=50u*(273.15+temper)/300.15*v(ramp)
+viq 0 iq_return 0
+biq iq_return iq i=10u*(273.15+temper)/300.15*v(ramp)
+
+* 50-ohm source from node src and 50-ohm load, both AC-coupled
+rsrc src rfin_ac 50
+cin rfin_ac rfin 1n
+xdut rfin rfout iptat iq en0 en1 en2 vdd 0 polagil
+cout rfout rfout_ac 1n
+rload rfout_ac 0 50
+
+* The operating point fails without this shunt (gmin and source stepping both stall).
+* 1e12 ohm on every node draws picoamperes and adds no noise.
+.options rshunt=1e12

@@ -1,0 +1,13 @@
+Power on resistors in place of the filter at setting 1, expect power_mw = 11.636
+* As at setting 3, with one enable in place of three.
+.subckt polagil rfin rfout iptat iq en0 en1 en2 vdd vss
+rvdd vdd 0 1k
+riptat iptat 0 10k
+riq iq 0 10k
+rpin0 en0 0 1k
+rpin1 en1 0 1k
+rpin2 en2 0 1k
+rin rfin 0 50
+rout rfout 0 50
+.ends
+.param acode=1 vdd=3.3 vdd_dig=1.2

@@ -1,0 +1,16 @@
+Step whose transient stops at 50 ns, fails with "step: the transient stopped short of 105 ns"
+* The band-pass of the known-answer case, with a node that has no solution from 50 ns on.
+.subckt polagil rfin rfout iptat iq en0 en1 en2 vdd vss
+rin rfin 0 50
+riptat iptat 0 10k
+riq iq 0 10k
+gdrive 0 tank rfin 0 2m
+rtank tank 0 1k
+ltank tank 0 19.89n
+ctank tank 0 31.83p
+eout rfout bias tank 0 1
+vbias bias 0 1.5
+btrap trap 0 i = (time > 50n ? 1 : 0)*(1 + v(trap)*v(trap))
+rtrap trap 0 1
+.ends
+.param acode=0 vdd=3.3 vdd_dig=1.2

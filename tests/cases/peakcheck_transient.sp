@@ -1,0 +1,15 @@
+A transient plot in place of an AC one, fails with "peak: no response v(rfout)/v(src) in an AC plot"
+vsrc src 0 dc 0 ac 1
+gdrive 0 rfout src 0 1m
+rtank rfout 0 1k
+ltank rfout 0 106.1n
+ctank rfout 0 2.652p
+
+.control
+tran 10p 1n
+source $ROOT/benches/peak.ngs
+let f0_mhz = $peak_f0/1e6
+print f0_mhz
+.endc
+
+.end
