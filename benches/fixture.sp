@@ -34,6 +34,7 @@ xdut rfin rfout iptat iq en0 en1 en2 vdd 0 polagil
 cout rfout rfout_ac 1n
 rload rfout_ac 0 50
 
-* The operating point fails without this shunt (gmin and source stepping both stall).
-* 1e12 ohm on every node draws picoamperes and adds no noise.
-.options rshunt=1e12
+* The operating point stalls in gmin and source stepping at settings 1 to 3 with the default
+* gmin of 1e-12 S. At 1e-10 S source stepping completes; a junction leaks 0.1 nA per volt more.
+* The 1e12 ohm shunt on every node draws picoamperes and adds no noise.
+.options rshunt=1e12 gmin=1e-10

@@ -17,7 +17,7 @@ XCPBF VDD PMOS_BIAS_FILTERED cap_cmim w=20u l=20u m=1
 * 1 pF holds VREF_IN against the tap's few kilohms
 XCREF VREF_IN VSS cap_cmim w=26u l=26u m=1
 * npn follower at 25 uA, one tenth of Q3's emitter area
-XQ1 FOLLOWER_COLLECTOR VREF_IN GATE_DRIVE VSS npn13G2 Nx=1
+XQ1 FOLLOWER_COLLECTOR VREF_IN GATE_DRIVE VSS npn13G2 Nx=1 selft=0
 * holds Q1's collector one VGS under BASE_DRIVE, so its VCE stays at 0.55 to 0.75 V
 XM1C VDD BASE_DRIVE FOLLOWER_COLLECTOR VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 25 uA sink, long channel for low noise
@@ -30,12 +30,15 @@ XCBDRV BASE_DRIVE VSS cap_cmim w=36u l=36u m=1
 XCGDRV GATE_DRIVE VSS cap_cmim w=36u l=36u m=1
 
 * X terminal
+* 100 kohm from X to Y guides the operating point, which otherwise stalls on the AC-coupled port.
+* It passes the X offset (a few millivolts) and adds 0.4 pA/rtHz against the source's 18 pA/rtHz.
+XRXY RFIN VREF_IN VSS rhigh w=0.5u l=40u m=1 b=0
 * npn half at I0 near 520 uA (tt), ten emitters for 50 uA each
-XQ3 INPUT_COLLECTOR BASE_DRIVE RFIN VSS npn13G2 Nx=10
+XQ3 INPUT_COLLECTOR BASE_DRIVE RFIN VSS npn13G2 Nx=10 selft=0
 * PMOS half, 120 um for gm in moderate inversion, bulk on its source
 XM4 NPN_MIRROR GATE_DRIVE RFIN RFIN sg13_hv_pmos w=120u l=0.4u ng=20 m=1 as=24.6p ad=22.8p ps=140.2u pd=127.6u
 * npn cascode splits the drop between X and the mirror so both stay under 1 V VCE at fast_hot
-XQC3 PMOS_MIRROR INPUT_CASCODE_BASE INPUT_COLLECTOR VSS npn13G2 Nx=5
+XQC3 PMOS_MIRROR INPUT_CASCODE_BASE INPUT_COLLECTOR VSS npn13G2 Nx=5 selft=0
 * base about 0.34 V under VDD (12.5 uA in 23 kohm)
 XRNCAS VDD INPUT_CASCODE_BASE VSS rppd w=0.5u l=44u m=1 b=0
 XMNCAS INPUT_CASCODE_BASE IB_FILTERED VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -54,7 +57,7 @@ XMDC2 PMOS_MIRROR LV_CASCODE_GATE DIODE_DRAIN DIODE_DRAIN sg13_lv_pmos w=5u l=0.
 XMDC3 PMOS_MIRROR LV_CASCODE_GATE DIODE_DRAIN DIODE_DRAIN sg13_lv_pmos w=5u l=0.13u ng=2 m=1 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 * The 1 nF input coupling charges through Q3 while VDD ramps. This clamp carries that current
 * once the mirror's VSG passes about 0.9 V, so the lv devices stay under 1 V, and leaks under 1 uA otherwise.
-XQCLAMP VDD CLAMP_BASE PMOS_MIRROR VSS npn13G2 Nx=2
+XQCLAMP VDD CLAMP_BASE PMOS_MIRROR VSS npn13G2 Nx=2 selft=0
 
 * PMOS mirror outputs, one per quarter
 XMO0 PMOS_DRAIN0 PMOS_MIRROR VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 m=1 as=1.7p ad=0.95p ps=11.36u pd=5.76u
@@ -88,18 +91,18 @@ XCPCAS VDD PMOS_CASCODE_GATE cap_cmim w=14u l=14u m=1
 
 * npn mirror of the PMOS half
 * four diodes and four outputs, single emitters with 0.9 kohm degeneration against noise and mismatch
-XQN0 NPN_MIRROR NPN_MIRROR DIODE_EMITTER0 VSS npn13G2 Nx=1
-XQN1 NPN_MIRROR NPN_MIRROR DIODE_EMITTER1 VSS npn13G2 Nx=1
-XQN2 NPN_MIRROR NPN_MIRROR DIODE_EMITTER2 VSS npn13G2 Nx=1
-XQN3 NPN_MIRROR NPN_MIRROR DIODE_EMITTER3 VSS npn13G2 Nx=1
+XQN0 NPN_MIRROR NPN_MIRROR DIODE_EMITTER0 VSS npn13G2 Nx=1 selft=0
+XQN1 NPN_MIRROR NPN_MIRROR DIODE_EMITTER1 VSS npn13G2 Nx=1 selft=0
+XQN2 NPN_MIRROR NPN_MIRROR DIODE_EMITTER2 VSS npn13G2 Nx=1 selft=0
+XQN3 NPN_MIRROR NPN_MIRROR DIODE_EMITTER3 VSS npn13G2 Nx=1 selft=0
 XRN0 DIODE_EMITTER0 VSS VSS rppd w=1u l=3.4u m=1 b=0
 XRN1 DIODE_EMITTER1 VSS VSS rppd w=1u l=3.4u m=1 b=0
 XRN2 DIODE_EMITTER2 VSS VSS rppd w=1u l=3.4u m=1 b=0
 XRN3 DIODE_EMITTER3 VSS VSS rppd w=1u l=3.4u m=1 b=0
-XQM0 NPN_COLLECTOR0 NPN_MIRROR MIRROR_EMITTER0 VSS npn13G2 Nx=1
-XQM1 NPN_COLLECTOR1 NPN_MIRROR MIRROR_EMITTER1 VSS npn13G2 Nx=1
-XQM2 NPN_COLLECTOR2 NPN_MIRROR MIRROR_EMITTER2 VSS npn13G2 Nx=1
-XQM3 NPN_COLLECTOR3 NPN_MIRROR MIRROR_EMITTER3 VSS npn13G2 Nx=1
+XQM0 NPN_COLLECTOR0 NPN_MIRROR MIRROR_EMITTER0 VSS npn13G2 Nx=1 selft=0
+XQM1 NPN_COLLECTOR1 NPN_MIRROR MIRROR_EMITTER1 VSS npn13G2 Nx=1 selft=0
+XQM2 NPN_COLLECTOR2 NPN_MIRROR MIRROR_EMITTER2 VSS npn13G2 Nx=1 selft=0
+XQM3 NPN_COLLECTOR3 NPN_MIRROR MIRROR_EMITTER3 VSS npn13G2 Nx=1 selft=0
 XRM0 MIRROR_EMITTER0 VSS VSS rppd w=1u l=3.4u m=1 b=0
 XRM1 MIRROR_EMITTER1 VSS VSS rppd w=1u l=3.4u m=1 b=0
 XRM2 MIRROR_EMITTER2 VSS VSS rppd w=1u l=3.4u m=1 b=0
@@ -108,21 +111,21 @@ XRM3 MIRROR_EMITTER3 VSS VSS rppd w=1u l=3.4u m=1 b=0
 * npn cascode base
 * two VBE plus 0.2 V PTAT, which holds the mirror collectors at 0.8 to 0.95 V over the corners
 XMZB CASCODE_BASE PMOS_BIAS_FILTERED VDD VDD sg13_hv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XQZB1 CASCODE_BASE CASCODE_BASE CASCODE_BASE_MIDDLE VSS npn13G2 Nx=1
-XQZB2 CASCODE_BASE_MIDDLE CASCODE_BASE_MIDDLE CASCODE_BASE_LOW VSS npn13G2 Nx=1
+XQZB1 CASCODE_BASE CASCODE_BASE CASCODE_BASE_MIDDLE VSS npn13G2 Nx=1 selft=0
+XQZB2 CASCODE_BASE_MIDDLE CASCODE_BASE_MIDDLE CASCODE_BASE_LOW VSS npn13G2 Nx=1 selft=0
 XRZB CASCODE_BASE_LOW VSS VSS rppd w=0.5u l=38u m=1 b=0
 XCZB CASCODE_BASE VSS cap_cmim w=14u l=14u m=1
 
 * npn quarter steering
 * single-emitter cascodes keep Z's capacitance low
 * The dump NMOS is wide so a dumped quarter's collector sits near an enabled one's, keeping Z - NPN_COLLECTOR under 1.2 V.
-XQZ0 Z CASCODE_BASE NPN_COLLECTOR0 VSS npn13G2 Nx=1
+XQZ0 Z CASCODE_BASE NPN_COLLECTOR0 VSS npn13G2 Nx=1 selft=0
 XMNX0 ZDUMP VSS NPN_COLLECTOR0 VSS sg13_hv_nmos w=32u l=0.45u ng=4 m=1 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XQZ1 Z NPN_BASE1 NPN_COLLECTOR1 VSS npn13G2 Nx=1
+XQZ1 Z NPN_BASE1 NPN_COLLECTOR1 VSS npn13G2 Nx=1 selft=0
 XMNX1 ZDUMP DUMP_GATE1 NPN_COLLECTOR1 VSS sg13_hv_nmos w=32u l=0.45u ng=4 m=1 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XQZ2 Z NPN_BASE2 NPN_COLLECTOR2 VSS npn13G2 Nx=1
+XQZ2 Z NPN_BASE2 NPN_COLLECTOR2 VSS npn13G2 Nx=1 selft=0
 XMNX2 ZDUMP DUMP_GATE2 NPN_COLLECTOR2 VSS sg13_hv_nmos w=32u l=0.45u ng=4 m=1 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XQZ3 Z NPN_BASE3 NPN_COLLECTOR3 VSS npn13G2 Nx=1
+XQZ3 Z NPN_BASE3 NPN_COLLECTOR3 VSS npn13G2 Nx=1 selft=0
 XMNX3 ZDUMP DUMP_GATE3 NPN_COLLECTOR3 VSS sg13_hv_nmos w=32u l=0.45u ng=4 m=1 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * quarter 1 enable from EN0
@@ -136,6 +139,8 @@ XMIP1 ENABLE1 DISABLE1 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.
 XSPZ1 PMOS_GATE1 DISABLE1 PMOS_CASCODE_GATE VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSNPZ1 PMOS_GATE1 ENABLE1 PMOS_CASCODE_GATE VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPZU1 PMOS_GATE1 ENABLE1 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* A disabled quarter's lv cascode node is tied to VDD, so no lv node floats in DC.
+XSPK1 PMOS_CASCODE1 ENABLE1 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSNZ1 NPN_BASE1 ENABLE1 CASCODE_BASE VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSNZD1 NPN_BASE1 DISABLE1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSNX1 DUMP_GATE1 DISABLE1 CASCODE_BASE VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -155,6 +160,7 @@ XMIP2 ENABLE2 DISABLE2 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.
 XSPZ2 PMOS_GATE2 DISABLE2 PMOS_CASCODE_GATE VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSNPZ2 PMOS_GATE2 ENABLE2 PMOS_CASCODE_GATE VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPZU2 PMOS_GATE2 ENABLE2 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSPK2 PMOS_CASCODE2 ENABLE2 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSNZ2 NPN_BASE2 ENABLE2 CASCODE_BASE VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSNZD2 NPN_BASE2 DISABLE2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSNX2 DUMP_GATE2 DISABLE2 CASCODE_BASE VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -174,6 +180,7 @@ XMIP3 ENABLE3 DISABLE3 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.
 XSPZ3 PMOS_GATE3 DISABLE3 PMOS_CASCODE_GATE VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSNPZ3 PMOS_GATE3 ENABLE3 PMOS_CASCODE_GATE VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPZU3 PMOS_GATE3 ENABLE3 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSPK3 PMOS_CASCODE3 ENABLE3 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSNZ3 NPN_BASE3 ENABLE3 CASCODE_BASE VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSNZD3 NPN_BASE3 DISABLE3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSNX3 DUMP_GATE3 DISABLE3 CASCODE_BASE VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,37 +1,36 @@
-* Q conveyor: four slices wired like INT1, one per enabled setting plus one always on
-.subckt polagil_conv_q B OUT X IQ EN0 EN1 EN2 VCP VDD VSS
+* Polagil Q conveyor: four Q slices from B, damping onto B and the band-pass copy onto OUT
+.subckt polagil_conv_q Y Z OUT VCM1 IB0 IB1 IB2 IB3 EN0 EN1 EN2 VDD VSS
 
-* IQ reference, 5 uA/um
-XMN0 IQ IQ VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* shared X node
+* Each slice balances its own pair on it, so a slice's current never depends on the others.
+XCX XQ VCM1 cap_cmim w=115u l=115u m=1
 
-* slice 0 (always on)
-XMS0 PD0 IQ VSS VSS sg13_hv_nmos w=1.6u l=1u ng=1 m=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMD0 PD0 PD0 VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU0 IBQ0 PD0 VDD VDD sg13_hv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XU0 B X ZN0 B IBQ0 VDD VSS polagil_conv_int
-XO0 ZN0 B OUT VCP VDD VSS polagil_conv_qout0
+* slice 0, always on
+XSB0 IB0 VDD PB0 VDD VSS polagil_slice_bias
+XS0 Y XQ ND0 NO0 IB0 PB0 VDD VSS polagil_conv_qslice
+XFD0 ND0 Z VCM1 PB0 VDD VSS polagil_conv_fold
+XFO0 NO0 OUT VCM1 PB0 VDD VSS polagil_conv_ofold
+* The damping fold leaves one reference of DC into B; this sink takes it back.
+XMK0 Z IB0 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * slice 1, on for |A| >= 1
-XMS1 PD1 IQ SW1 VSS sg13_hv_nmos w=1.35u l=1u ng=1 m=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
-XSW1 SW1 EN0 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMD1 PD1 PD1 VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU1 IBQ1 PD1 VDD VDD sg13_hv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XU1 B X ZN1 B IBQ1 VDD VSS polagil_conv_int
-XO1 ZN1 B OUT VCP VDD VSS polagil_conv_qout
+XSB1 IB1 EN0 PB1 VDD VSS polagil_slice_bias
+XS1 Y XQ ND1 NO1 IB1 PB1 VDD VSS polagil_conv_qslice
+XFD1 ND1 Z VCM1 PB1 VDD VSS polagil_conv_fold
+XFO1 NO1 OUT VCM1 PB1 VDD VSS polagil_conv_ofold
+XMK1 Z IB1 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * slice 2, on for |A| >= 2
-XMS2 PD2 IQ SW2 VSS sg13_hv_nmos w=1.35u l=1u ng=1 m=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
-XSW2 SW2 EN1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMD2 PD2 PD2 VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU2 IBQ2 PD2 VDD VDD sg13_hv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XU2 B X ZN2 B IBQ2 VDD VSS polagil_conv_int
-XO2 ZN2 B OUT VCP VDD VSS polagil_conv_qout
+XSB2 IB2 EN1 PB2 VDD VSS polagil_slice_bias
+XS2 Y XQ ND2 NO2 IB2 PB2 VDD VSS polagil_conv_qslice
+XFD2 ND2 Z VCM1 PB2 VDD VSS polagil_conv_fold
+XFO2 NO2 OUT VCM1 PB2 VDD VSS polagil_conv_ofold
+XMK2 Z IB2 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * slice 3, on for |A| >= 3
-XMS3 PD3 IQ SW3 VSS sg13_hv_nmos w=1.35u l=1u ng=1 m=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
-XSW3 SW3 EN2 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMD3 PD3 PD3 VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU3 IBQ3 PD3 VDD VDD sg13_hv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XU3 B X ZN3 B IBQ3 VDD VSS polagil_conv_int
-XO3 ZN3 B OUT VCP VDD VSS polagil_conv_qout
+XSB3 IB3 EN2 PB3 VDD VSS polagil_slice_bias
+XS3 Y XQ ND3 NO3 IB3 PB3 VDD VSS polagil_conv_qslice
+XFD3 ND3 Z VCM1 PB3 VDD VSS polagil_conv_fold
+XFO3 NO3 OUT VCM1 PB3 VDD VSS polagil_conv_ofold
+XMK3 Z IB3 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 .ends polagil_conv_q
