@@ -1,7 +1,6 @@
 Polagil channel selection: tone at f0 and blocker at 3 f0, -40 dBm each
 .include spice/polagil.sp
 .include benches/fixture.sp
-.include build/opguess/polagil.inc
 .param acode=0
 
 * tone and blocker in series, 6.325 mV peak EMF each (-40 dBm available from 50 ohm)

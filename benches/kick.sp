@@ -1,7 +1,6 @@
 Polagil kick: ringing of RFOUT after a short charge into the input, with no signal
 .include spice/polagil.sp
 .include benches/fixture.sp
-.include build/opguess/polagil.inc
 .param acode=0
 
 * 100 uV of EMF for 100 ps pushes about 1 uA into the port for that time. A growing mode then

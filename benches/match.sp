@@ -1,7 +1,6 @@
 Polagil input match: worst return loss at the RFIN pin from 150 MHz to 1 GHz
 .include spice/polagil.sp
 .include benches/fixture.sp
-.include build/opguess/polagil.inc
 .param acode=0
 
 vsrc src 0 dc 0 ac 1

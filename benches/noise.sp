@@ -1,7 +1,6 @@
 Polagil noise: input-referred density at f0 of the setting
 .include spice/polagil.sp
 .include benches/fixture.sp
-.include build/opguess/polagil.inc
 .param acode=0
 
 vsrc src 0 dc 0 ac 1

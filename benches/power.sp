@@ -1,7 +1,6 @@
 Polagil power: supply, bias and enable sources with no input
 .include spice/polagil.sp
 .include benches/fixture.sp
-.include build/opguess/polagil.inc
 .param acode=0
 
 vsrc src 0 dc 0

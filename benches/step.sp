@@ -1,7 +1,6 @@
 Polagil step response: 10 mV step at the source, ringing 80 to 100 ns against 0 to 20 ns after it
 .include spice/polagil.sp
 .include benches/fixture.sp
-.include build/opguess/polagil.inc
 .param acode=0
 
 * 10 mV step in the source EMF at 5 ns

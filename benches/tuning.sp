@@ -1,7 +1,6 @@
 Polagil tuning: centre frequency and Q at the setting and at setting 0
 .include spice/polagil.sp
 .include benches/fixture.sp
-.include build/opguess/polagil.inc
 .param acode=0
 
 vsrc src 0 dc 0 ac 1

@@ -1,45 +1,44 @@
-Polagil unit conveyor characterisation: R_X and the Z/X transfer
+Polagil unit conveyor characterisation: transconductance, R_X and the Y-to-Z and Z/X transfers
 .include spice/polagil_core.sp
 
-* rails as in the filter, from ideal sources in this bench only
+* ideal supply and rail in this bench only, at the filter's VCMH
 vdd vdd 0 {vdd}
-vcm vcm 0 {0.45*vdd}
-vcmh vcmh 0 {0.62*vdd}
-vcp vcp 0 {vdd - 2.53}
-bibu 0 ibu i=50u*(273.15+temper)/300.15
+.param rail=1.07
+.csparam rail={rail}
+vx x 0 dc {rail}
+bib 0 nb i=25u*(273.15+temper)/300.15
+xsb nb vdd pb vdd 0 polagil_slice_bias
 
-* INT2-type unit: Y driven, X on VCM_HI, Z+ stage into a held node
-vy y 0 dc {0.62*vdd - 0.03} ac 1
-.csparam rail={0.62*vdd}
-vx x vcmh 0
-vz z zref 0
-vzref zref 0 {0.45*vdd - 0.05}
-xu y x zn zp ibu vdd 0 polagil_conv_int
-xs zn zp z vcp vdd 0 polagil_conv_zpos
+* unit from Y to a held Z; Z sits at the filter's B level
+vy y 0 dc {rail - 0.13} ac 1
+vz z 0 dc 1.5
+xu y x z pb vdd 0 polagil_conv_int
 
 .control
-* Y at zero X current
-let ylo = rail - 0.4
-let yhi = rail + 0.1
+* Y where Z carries the 50 uA of the unit's B source
+let ylo = rail - 0.5
+let yhi = rail + 0.2
 dc vy $&ylo $&yhi 1m
-meas dc ybal when i(vx)=0
+let iz = -i(vz)
+meas dc ybal when iz=50u
 if length(ybal) eq 0
-  echo "unit: no balance point"
+  echo "unit: Z never carries 50 uA"
   quit 1
 end
 alter @vy[dc] = ybal
-ac lin 3 1meg 800meg
-let ix = -i(vx)
-let iz = i(vz)
-let rx = 1/mag(ix)
-let zx = -iz/ix
-print rx[0]
-let rx0_ohm = rx[0]
-let zx_gain_200 = mag(zx[1])
-let zx_gain_800 = mag(zx[2])
-let zx_phase_200_deg = 180/pi*cph(zx)[1]
-let zx_phase_800_deg = 180/pi*cph(zx)[2]
-print rx0_ohm zx_gain_200 zx_phase_200_deg zx_gain_800 zx_phase_800_deg
-
+* 1 MHz steps from 1 MHz: index 199 is 200 MHz and 799 is 800 MHz
+ac lin 800 1meg 800meg
+let ix = i(vx)
+let iz = -i(vz)
+let rx0_ohm = 1/mag(ix[0])
+let gm_ms = 1e3*mag(iz[0])
+let yz = iz/iz[0]
+let yz_phase_200_deg = 180/pi*cph(yz)[199]
+let yz_phase_800_deg = 180/pi*cph(yz)[799]
+let zx = iz/ix
+let zx_gain_200 = mag(zx[199])
+let zx_gain_800 = mag(zx[799])
+let zx_phase_800_deg = 180/pi*cph(zx)[799]
+print rx0_ohm gm_ms yz_phase_200_deg yz_phase_800_deg zx_gain_200 zx_gain_800 zx_phase_800_deg
 .endc
 .end
