@@ -3,10 +3,11 @@ Polagil kick: ringing of RFOUT after a short charge into the input, with no sign
 .include benches/fixture.sp
 .param acode=0
 
-* 100 uV of EMF for 100 ps pushes about 1 uA into the port for that time. A growing mode then
-* has a hundredfold of growth to fit before it leaves the linear range.
+* 10 mV of EMF for 100 ps pushes about 0.1 mA into the port for that time and moves B by a few
+* millivolts, well inside the linear range. A smaller kick rings at under a microvolt at RFOUT,
+* below the few microvolts that the output's DC level still drifts after the operating point.
 .param kick_at=2n
-.param kick_emf=100u
+.param kick_emf=10m
 .param kick_width=100p
 .param window=100n
 .csparam kick_at={kick_at}
