@@ -128,3 +128,28 @@ Cases from the second read
        and 3: rows ``vcm_phase_margin`` (at least 45 degrees),
        ``vcm_settling`` and ``vcmhi_settling`` (ringing 1 to 2 us after a
        2 us load step at most 0.1 of the first 200 ns).
+
+Second cut
+----------
+
+The second cut was built on the review of the first cut (F1 to F11, G1 to G5). What was run on it is
+run A of README.md and the design decks named in doc/failures.md.
+
+- F1, F11, G1: the loop's inversion is made once, in INT1's diode stack and npn mirror; INT2 and the
+  feedback units drive B straight from their npn collectors. The unit's Y-to-Z phase at 800 MHz is
+  -10.3 deg at tt (``make unit``). The tuning bench prints Q with its sign; run A gives Q from 3.44 to
+  5.37 at every setting and corner, all positive. A kick run at tt, |A| = 0 decays at -133 /us with a
+  pole Q of 4.8; kicks at the other settings and corners were not run.
+- F2: every feedback unit is the INT2 cell with its own slice bias and its own 50 uA B source, and no
+  enable switch sits in a mirror source. The tuning law is met at every corner (at most 3.57%, run A).
+  The DC run of each unit's bias and the L-to-B transconductance check were not run.
+- F3, F4: the Q slices damp with their npn outputs through a fold; the noise split by block was not
+  run. Noise is 14.5 to 17.0 nV/rtHz at |A| = 3 (run A), unmet.
+- F5, G4: vce_stress and lv_stress are unmet; the worst devices are in conv_in (run A).
+- F6, G3: the level sweep was not run.
+- F7, F8, F9: no nodeset file is used; the operating point is found in every run of run A except the
+  ones listed in signoff/pending. The R10 injection run was not redone.
+- F10: every bench includes benches/fixture.sp, and the peak and edges come from benches/peak.ngs,
+  sourced by the benches and their tests.
+- G2, G5: the power bench did not finish at tt, |A| = 3; the startup bench compares the tone gain
+  with the AC gain, and startup is met at five of six runs (run A).

@@ -9,30 +9,34 @@ whole unit conveyors, 3, 8 and 15 of them for |A| = 1, 2 and 3, so that the loop
 (1 + |A|)^2. The damping rises with the setting through one Q slice per setting, which is what keeps Q
 constant instead of the bandwidth.
 
-This is a first cut on schematics. It selects a channel at some settings and corners but not yet at
-all of them; the table below says which, and signoff/pending lists every row that is not met.
+This is the second cut, on SPICE schematics. It selects a channel at every setting and corner where
+its operating point is found, and its tuning law, base frequency and input match hold at every corner.
+The table below gives each row's figures, and signoff/pending lists every row that is not met.
 
 ## Block diagram
 
 ```
-RFIN -(50 ohm, 1 nF)-> [polagil_conv_in: X is RFIN, four quarter Z outputs, 1 + |A| into B]
+RFIN -(50 ohm, 1 nF)-> [polagil_conv_in: X is RFIN, four quarter Z outputs, (1 + |A|)/4 into B]
                                          |
-                    +--------------------v----------------------------------------+
-                    |  node B ==(1.0 pF + 90 ohm)== VCM_CORE                       |
-                    |   B --Y--> [INT1: conv_int, X on VCM_CORE] --ZN + zneg--> L  |
-                    |  node L ==(0.25 pF + 100 ohm)== VCM_CORE                     |
-                    |   L --Y--> [INT2: conv_int + zpos, X on VCM_HI] ---------> B |
-                    |   L --Y--> [conv_fb: 15 units + zpos, slices 3/5/7] ------> B |
-                    |   B --Y--> [conv_q: 4 slices, ZP damps B] --band-pass--> OUT |
-                    +--------------------------------------------------|----------+
-                                                                       v
-                              [polagil_conv_out: R_L 150 ohm, 50-ohm X] -(1 nF)-> RFOUT (50 ohm)
-IPTAT, IQ --> [polagil_bias: PTAT fan-out, VCM_CORE (OTA), VCM_HI (npn follower), VCP, port taps]
-EN0..EN2 (thermometer, 1.2 V) --> conv_in, conv_fb, conv_q
+            +----------------------------v--------------------------------------------+
+            |  node B ==(C_B 2.9 pF + 23 ohm lead)== VCM1                             |
+            |   B --Y--> [INT1: two-unit follower, npn into a diode stack, mirror] --> L |
+            |  node L ==(C_L 0.95 pF + 80 ohm lead)== VCMH, clamped near VCMH          |
+            |   L --Y--> [INT2: one unit, X on VCMH] ----------------------------> B   |
+            |   L --Y--> [conv_fb: 3, 5 and 7 units, one slice per setting] ------> B  |
+            |   B --Y--> [conv_q: 4 Q slices on a shared X, damping fold] --------> B  |
+            |                                         [output fold] --band-pass--> OUT  |
+            +-------------------------------------------------------------|-----------+
+                                                                          v
+                              [polagil_conv_out: R_L 160 ohm, 50-ohm X] -(1 nF)-> RFOUT (50 ohm)
+IPTAT, IQ --> [polagil_bias: PTAT and I_Q mirrors, VCM1 and VCMH followers, VREF_IN tap]
+EN0..EN2 (thermometer, 1.2 V) --> conv_in, slice biases of conv_fb and conv_q
 ```
 
-The leaf cells are xschem schematics in cells/. The composite blocks (polagil_conv_fb,
-polagil_conv_q, polagil_core and polagil) are SPICE above them in spice/.
+The leaf cells are hand-written SPICE subcircuits in cells/, one block a file. The composite blocks
+(polagil_conv_fb, polagil_conv_q, polagil_core and polagil) are SPICE above them in spice/.
+Every unit of INT2 and the feedback slices is the same cell with its own slice bias, so the loop
+gain steps as (1 + |A|)^2 exactly.
 
 | pin | function |
 |---|---|
@@ -44,42 +48,35 @@ polagil_conv_q, polagil_core and polagil) are SPICE above them in spice/.
 
 ## Results
 
-Every figure comes from the schematic (xschem netlists with estimated wire loads), with the
-sign-off command's own deck assembly. Runs: **A** is `make signoff` (`signoff run` on
-signoff/polagil.toml) stopped after the channel, tuning and step benches; **B** is `signoff sim` of
-one bench at every corner (match, noise, power, vcm_stability, stress at fast_hot); **C** is the
-whole CI run (`bash .ci/run` on a clean clone of this commit's parent).
-"op" means the operating point did not converge, so the row is not measured there.
+Every figure comes from the schematic (the SPICE leaves with estimated wire loads), from run A:
+`signoff run signoff/polagil.toml` on this machine from 10:04 to 10:42 on 2026-12-23, on the
+design of this commit. "op" means the operating point was not found, so the run gave no figure.
 
 | row | limit | tt | slow_cold | fast_hot | met | run |
 |---|---|---|---|---|---|---|
-| channel_typical (dB), \|A\| = 0/1/2/3 | >= 15 | 13.2 / -23.0 / 32.0 / 18.6 | | | no | A |
-| channel (dB), \|A\| = 0/1/2/3 | >= 15 | as above | 11.4 / -21.8 / op / 24.8 | 15.0 / -10.6 / 4.6 / 22.4 | no | A |
-| tuning_law (%), \|A\| = 1/2/3 | <= 6 | 7.2 / 14.7 / 22.1 | 5.2 / op / op | 11.9 / 20.7 / 28.4 | no | C |
-| tuning_law_mismatch (%), 16 samples at tt | <= 6 | 8 of 48 runs op; some runs print 50, 66.7 or 75 (suspect, see signoff/pending); others up to 14.9 | | | no | A, C |
-| f0_base (MHz) | 160 to 240 | 227.5 | 209.1 | 264.0 | no | C |
-| q_range, \|A\| = 0/1/2/3 | 3.5 to 7 | 7.47 / 7.34 / 3.32 / 2.37 | 6.53 / 8.35 / op / op | 8.74 / 7.18 / 3.34 / 2.39 | no | C |
-| step_decays, \|A\| = 0/1/2/3 | <= 0.1 | 0.020 / 0.74 / 1.05 / 0.88 | 0.023 / 0.74 / 0.37 / 0.33 | 0.019 / 0.95 / 0.46 / 0.41 | no | C |
-| startup (dB), \|A\| = 0/3 | >= 15 | 13.8 / 9.1 | 12.0 / 31.3 | 16.1 / 27.3 | no | C |
-| noise (nV/rtHz), \|A\| = 3 | <= 12 | 30.0 | op | 35.1 | no | B |
-| s11 (dB) | >= 10 | 16.1 to 16.2 | 15.5, 15.5, op, op | 16.9 to 17.0 | no (op) | B |
-| power (mW), \|A\| = 3 | <= 32 | 25.5 | | | yes | B |
-| vce_stress (V) | <= 1.5 | | | 2.59 / 2.58 / 2.57 / 2.54 | no | B |
-| lv_stress (V) | <= 1.2 | | | 2.34 / 2.33 / 2.33 / 2.32 | no | B |
-| vcm_phase_margin (deg), \|A\| = 0, 3 | >= 45 | 84.5, 84.7 | 83.6 to 85.4 over the three corners | | yes | B |
-| vcm_settling, \|A\| = 0, 3 | <= 0.1 | 0.0097 to 0.0109 over the three corners | | | yes | B |
-| vcmhi_settling, \|A\| = 0, 3 | <= 0.1 | 0 to 6e-5 over the three corners | | | yes | B |
+| channel_typical (dB), \|A\| = 0/1/2/3 | >= 15 | 20.2 / 27.1 / 27.1 / 28.4 | | | yes | A |
+| channel (dB), \|A\| = 0/1/2/3 | >= 15 | as above | 18.3 / 25.2 / 26.1 / 26.4 | op / 28.6 / 29.5 / 31.4 | no (op) | A |
+| tuning_law (%), \|A\| = 1/2/3 | <= 6 | 0.15 / 0.98 / 2.22 | 0.81 / 1.93 / 3.57 | 0.45 / 0.13 / 0.26 | yes | A |
+| tuning_law_mismatch (%), 16 samples | <= 6 | 20 of 48 runs op | | | no (op) | A |
+| f0_base (MHz) | 160 to 240 | 205.7 | 182.7 | 230.7 | yes | A |
+| q_range, \|A\| = 0/1/2/3 | 3.5 to 7 | 4.79 / 4.08 / 3.87 / 4.03 | 4.42 / 3.72 / 3.44 / 3.44 | 5.33 / 4.74 / 4.76 / 5.37 | no | A |
+| step_decays, \|A\| = 0/1/2/3 | <= 0.1 | 0.0042 / 0.0023 / 0.0019 / time-out | 0.0006 / 0.0003 / 0.0001 / 0.0006 | 0.0002 / 0.0001 / 0.0004 / 0.0005 | no (time-out) | A |
+| startup (dB), \|A\| = 0/3 | >= 15 | 20.4 / 28.9 | 18.4 / 28.0 | op / 31.8 | no (op) | A |
+| noise (nV/rtHz), \|A\| = 3 | <= 12 | 15.8 | 14.5 | 17.0 | no | A |
+| s11 (dB), worst of the four settings | >= 10 | 29.4 | 31.8 | 26.8 | yes | A |
+| power (mW), \|A\| = 3 | <= 32 | time-out | | | no (time-out) | A |
+| vce_stress (V), worst of the four settings | <= 1.5 | 2.67 | 2.50 | 2.61 | no | A |
+| lv_stress (V), worst of the four settings | <= 1.2 | 1.25 | 1.18 | 1.18 | no | A |
 
 The rows of the Verilog-A model, the logic and its flow are not built yet and have no figure.
+The power bench did not finish; the operating point of a design deck (not kept) gives 7.30 mA from
+VDD at tt, |A| = 3, which is 24.1 mW before the reference pins.
 
-The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, run C) took 43 minutes on this
-machine's 8 cores, from 01:05 to 01:48, and ended SIGNOFF OPEN with the planted fault caught. That is
-over the 30-minute aim: the three startup runs at |A| = 3 took about 23 minutes each, and the tuning
-bench runs 60 simulations, 48 of them mismatch samples.
+Run A took 38 minutes on this machine's 8 cores. The CI time of this commit is given below once run.
 
 ## Commands
 
-The project needs ngspice 45, xschem, Tcl (tclsh with tcllib), make, patch and the
+The project needs ngspice 45, Tcl (tclsh with tcllib), make, patch and the
 IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`, which judges the design. Only a
 last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that every failure is
 on signoff/pending, and that is the expected verdict while rows stay pending.
@@ -93,10 +90,10 @@ Tests, the project's own tests and the whole sign-off run on every configuration
     make check
 
 `bash .ci/run` installs the apt packages it needs, prints signoff/pending and runs `make check`.
-`make unit` prints the unit conveyor and node-loading figures at three corners (doc/unit.md).
+`make unit` prints the unit conveyor figures at three corners.
 
 ## Documents
 
 - doc/design_review.rst: the plan's review findings, with the run that covers each
 - doc/failures.md: design failures met so far, with cause and fix
-- doc/unit.md: unit conveyor R_X, Z/X transfer and node loading
+- doc/unit.md: the first cut's unit conveyor figures (the second cut's unit is measured by `make unit`)

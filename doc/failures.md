@@ -75,3 +75,49 @@ the slice, its collector floats up under the hv NMOS cascode of the output stage
 mirror diode sees 2.34 V from drain to bulk during the supply ramp and the -25 dBm stimulus. Not
 fixed yet: the disabled slice needs its collector node clamped, and the lv diode a cascode that
 follows the supply ramp.
+
+# Second cut
+
+The entries below come from design decks of the whole filter (op and AC at tt, slow_cold and
+fast_hot), which are not kept in the repository, and from run A of README.md where it is named.
+
+## The operating point had no search path with push-pull rails
+
+With VCM1 and VCMH driven by NMOS and PMOS followers in push-pull, ngspice found no operating point
+at |A| = 1 to 3 (gmin stepping, source stepping and the transient operating point all failed), while
+the same core with linear 140-ohm rails converged at every setting. Both halves of a push-pull can sit
+off together during the search. The units were then reduced to their PMOS follower and output npn
+(the PMOS half fed no output), so every unit returns current into VCMH and INT1 returns current into
+VCM1. Each rail is now one wide PMOS follower that only sinks, with a 50 uA pull-up, and the operating
+point converges at all four settings at tt.
+
+## Power-up latches with L at a rail
+
+Two latched states were found as operating points. With L near VDD every unit saturates and dumps its
+follower current into VCMH, which lifts the rail under a weak sink. With VCM1 lifted by INT1's npn,
+INT1's diode stack follows X up and its mirror pulls L to VSS. The wide sinks hold both rails, the
+cascode of INT1's L source is gated from the VCMH string so that L cannot rise far above VCMH, and a
+diode from L to VCMH bounds L while the operating point is searched.
+
+## Disabled input quarters left lv nodes floating
+
+A disabled quarter of conv_in has its hv cascode off, so its lv cascode node had no DC path and the
+operating point stalled on it. A small PMOS now ties that node to VDD while the quarter is disabled.
+
+## Q rose with the setting
+
+With the lead resistors at 0.9 um length, Q was 5.8 at |A| = 0 and 9.7 at |A| = 3 at tt: the net
+phase at f0 still lagged more at higher settings. At 0.8 um Q at |A| = 3 rose to 14.5, which showed
+the direction. At 1.1 um Q is 4.0 to 4.8 at tt. Q at slow_cold stays 0.06 under the 3.5 limit at
+|A| = 2 and 3 (run A); this is the first recorded attempt on q_range.
+
+## f0 at fast_hot above the limit
+
+With C_B at 42 um and C_L at 24 um, f0 at |A| = 0 was 249.8 MHz at fast_hot. Both sides were raised
+about 5%, which gives 205.7, 182.7 and 230.7 MHz at tt, slow_cold and fast_hot (run A).
+
+## Operating point still missing in some runs
+
+At fast_hot |A| = 0 (channel and startup benches) and in 20 of 48 mismatch samples at tt, the
+operating point is still not found (run A). The default gmin of 1e-12 S was raised to 1e-10 S in the
+fixture, which let |A| = 1 converge; the remaining runs are open.
