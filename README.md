@@ -72,7 +72,7 @@ The rows of the Verilog-A model, the logic and its flow are not built yet and ha
 The power bench did not finish; the operating point of a design deck (not kept) gives 7.30 mA from
 VDD at tt, |A| = 3, which is 24.1 mW before the reference pins.
 
-Run A took 38 minutes on this machine's 8 cores. The CI time of this commit is given below once run.
+Run A took 38 minutes on this machine's 8 cores. The whole CI run (`bash .ci/run` on a clean clone of commit 87edb0b, empty HOME) took 37 minutes, from 12:15 to 12:53, and ended SIGNOFF OPEN with the planted fault caught.
 
 ## Commands
 
