@@ -19,7 +19,7 @@ XQ3 D E2 X VSS npn13G2 Nx=2 selft=0
 
 * diode stack
 * 300 uA in; Q3 takes 100 uA and the stack the rest. The bypassed resistor lifts D so
-* Q3 clear of saturation without a third diode, which would not fit at slow_cold (D sits 0.72 V over X at tt).
+* Q3 stays clear of saturation without a third diode, which would not fit at slow_cold (D sits 0.72 V over X at tt).
 XMSD D PB VDD VDD sg13_hv_pmos w=96u l=1u ng=12 m=1 as=17.7p ad=17.7p ps=108u pd=108u
 XQD1 D D D2 VSS npn13G2 Nx=2 selft=0
 XRS D2 D3 VSS rppd w=0.5u l=5.5u m=1 b=0
