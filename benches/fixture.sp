@@ -38,3 +38,10 @@ rload rfout_ac 0 50
 * gmin of 1e-12 S. At 1e-10 S source stepping completes; a junction leaks 0.1 nA per volt more.
 * The 1e12 ohm shunt on every node draws picoamperes and adds no noise.
 .options rshunt=1e12 gmin=1e-10
+
+* operating point fallback
+* Gmin and source stepping still fail in some mismatch samples. The transient fallback then
+* ramps the supplies over 10 us and settles for 10 us more, against a 100 ns step from zero by default.
+.control
+optran 1 1 1 10n 20u 10u
+.endc

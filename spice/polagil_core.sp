@@ -25,7 +25,7 @@ XQ B B OUT VCM1 IB_Q0 IB_Q1 IB_Q2 IB_Q3 EN0 EN1 EN2 VDD VSS polagil_conv_q
 * integrating capacitors with their lead resistors
 * The series rppd puts a zero near 2 GHz that cancels the conveyors' lag at every setting.
 XCB B NCB cap_cmim w=44.2u l=44.2u m=1
-XRB NCB VCM1 VSS rppd w=14u l=1.1u m=1 b=0
+XRB NCB VCM1 VSS rppd w=14.66u l=1.1u m=1 b=0
 XCL L NCL cap_cmim w=25.2u l=25.2u m=1
-XRL NCL VCMH VSS rppd w=4u l=1.1u m=1 b=0
+XRL NCL VCMH VSS rppd w=4.19u l=1.1u m=1 b=0
 .ends polagil_core

@@ -111,6 +111,14 @@ phase at f0 still lagged more at higher settings. At 0.8 um Q at |A| = 3 rose to
 the direction. At 1.1 um Q is 4.0 to 4.8 at tt. Q at slow_cold stays 0.06 under the 3.5 limit at
 |A| = 2 and 3 (run A); this is the first recorded attempt on q_range.
 
+Second attempt: the Q slices' reference was cut from 2 I_Q to 1.75 I_Q, to lower the damping. Q rose
+by only 0.05 to 0.3 (design decks at all three corners), so the damping at high settings is still set
+by the lead and not by the Q slices, and the reference was put back. Third attempt: both lead
+resistors 4.5% lower (XRB 14.66 um and XRL 4.19 um wide). Q is then 3.75 to 4.59 at slow_cold, 4.23
+to 4.97 at tt and 4.98 to 6.18 at fast_hot (`signoff sim ... tuning --samples 0` at each corner, run
+B of README.md), inside the window at every setting. A 15% cut gave 10.8 at fast_hot |A| = 3, so
+the value must be held within a few percent.
+
 ## f0 at fast_hot above the limit
 
 With C_B at 42 um and C_L at 24 um, f0 at |A| = 0 was 249.8 MHz at fast_hot. Both sides were raised
@@ -121,3 +129,11 @@ about 5%, which gives 205.7, 182.7 and 230.7 MHz at tt, slow_cold and fast_hot (
 At fast_hot |A| = 0 (channel and startup benches) and in 20 of 48 mismatch samples at tt, the
 operating point is still not found (run A). The default gmin of 1e-12 S was raised to 1e-10 S in the
 fixture, which let |A| = 1 converge; the remaining runs are open.
+
+In a failing mismatch sample (fast_hot |A| = 0, sample 1) the run converges with the MOS mismatch
+taken out, and still fails with the mismatch of the four lv fold devices alone, so it is not one
+device's offset but the search itself. A 1e-9 S gmin left 9 of 16 samples failing. The fallback is
+now ngspice's transient operating point with the supplies ramped over 10 us (optran in the
+fixture), which took the failures at fast_hot |A| = 0 from 12 to 3 of 16. The samples that still
+fail stop with "timestep too small" on conv_in's input npn (xin.xq3) during the ramp, the device
+that also carries the largest VCE at power-up.
