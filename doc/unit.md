@@ -1,33 +1,27 @@
-# Unit conveyor and node loading
+# Unit conveyor
 
-These figures size the integration capacitors and show how far the unit conveyor is from an ideal
-CCCII at the filter's frequencies. They come from the schematic netlists, run with
-`make unit` (benches `unit` and `loading` through `signoff sim`, one corner at a time).
+The unit conveyor (polagil_conv_int) is the block that INT2 and the fifteen feedback units are made
+of. Y drives a 32 um hv PMOS follower at 100 uA, whose source is the base of one npn13G2. The npn's
+emitter is X and its collector is Z, so Z carries the unit's whole signal current with no mirror in
+the path. In the filter X sits on the VCMH rail and the loop's DC sets the collector to the 50 uA of
+the unit's B source.
 
-The `unit` bench drives Y of one INT2-type unit (polagil_conv_int with its polagil_conv_zpos stage)
-with X held on VCM_HI and Z held at the B level, after finding the Y voltage that gives zero X
-current. R_X0 is taken at 1 MHz; the Z/X figures compare the Z+ current with the X current.
+The `unit` bench holds X on a 1.07 V rail and Z at 1.5 V, finds the Y voltage at which Z carries
+50 uA, and runs AC from there. R_X0 is the inverse of the Y-to-X transconductance at 1 MHz. The Y-to-Z
+phase is taken against the 1 MHz value, and Z/X compares the collector current with the X current.
+`make unit` runs it at the three corners through `signoff sim` on the schematic.
 
-| corner | R_X0 (ohm) | Z/X gain, 200 MHz | Z/X phase, 200 MHz (deg) | Z/X gain, 800 MHz | Z/X phase, 800 MHz (deg) |
-|---|---|---|---|---|---|
-| tt | 418.9 | 0.823 | -5.87 | 0.815 | -11.29 |
-| slow_cold | 470.3 | 0.835 | -6.49 | 0.824 | -12.37 |
-| fast_hot | 396.7 | 0.821 | -5.23 | 0.815 | -10.14 |
+| corner | R_X0 (ohm) | VT/I at 50 uA (ohm) | Y-to-Z phase, 200 MHz (deg) | Y-to-Z phase, 800 MHz (deg) | Z/X gain, 800 MHz | Z/X phase, 800 MHz (deg) |
+|---|---|---|---|---|---|---|
+| tt | 573.3 | 517 | -2.84 | -10.31 | 0.9988 | -0.89 |
+| slow_cold | 459.3 | 402 | -3.28 | -11.67 | 0.9988 | -0.80 |
+| fast_hot | 675.2 | 618 | -2.53 | -9.27 | 0.9991 | -0.91 |
 
-R_X0 is 400 to 470 ohm, above VT/2I0 (260 ohm), because the PMOS half of each unit adds much less
-transconductance than the npn half. The Z/X gain of about 0.82 is the lv mirror's loss under its
-cascode; it is the same in every Z+ stage, so it cancels in the tuning ratios.
+Run: `make unit`, 2026-12-23 at 15:30 UTC, schematic.
 
-The `loading` bench holds B and L with voltage sources, runs the core at |A| = 0 and reads the
-capacitance of each node at 200 MHz, less the drawn capacitor (1.0 pF on B, 0.25 pF on L). The
-figure is the imaginary part of the node admittance over omega, so it includes the reactive part of
-the conveyors' own transconductance as well as device and wire capacitance.
-
-| corner | B loading (fF) | L loading (fF) |
-|---|---|---|
-| tt | 111.5 | 262.7 |
-| slow_cold | not measured: the operating point of the held core did not converge | |
-| fast_hot | 44.7 | 213.5 |
-
-L carries the Y inputs of sixteen units, so its loading is as large as its drawn capacitor. This
-is one reason the tuning law falls short at high settings (doc/failures.md).
+R_X0 sits 9 to 14% above the npn's own VT/I, the rest being the PMOS follower in series with the
+base. The bench holds the collector current, not the bias, so R_X0 follows absolute temperature here;
+in the filter the PTAT references hold VT/I near 517 ohm at every corner. Almost all of the lag at
+800 MHz is in the Y follower and the npn's input: the Z/X transfer lags by under 1 degree, because
+the collector is the output with nothing between it and B. The lead in series with C_B and C_L is
+sized against the roughly 10 degrees at 800 MHz that the table shows.
