@@ -40,8 +40,9 @@ rload rfout_ac 0 50
 .options rshunt=1e12 gmin=1e-10
 
 * operating point fallback
-* Gmin and source stepping still fail in some mismatch samples. The transient fallback then
-* ramps the supplies over 10 us and settles for 10 us more, against a 100 ns step from zero by default.
+* Gmin and source stepping still fail in some mismatch samples. The transient fallback then ramps
+* the supplies over 10 us as a raised cosine. Its stop must equal the ramp time: this ngspice keeps
+* the last source factor for the analyses that follow, and the cosine is back at zero at twice it.
 .control
-optran 1 1 1 10n 20u 10u
+optran 1 1 1 10n 10u 10u
 .endc
