@@ -131,9 +131,40 @@ operating point is still not found (run A). The default gmin of 1e-12 S was rais
 fixture, which let |A| = 1 converge; the remaining runs are open.
 
 In a failing mismatch sample (fast_hot |A| = 0, sample 1) the run converges with the MOS mismatch
-taken out, and still fails with the mismatch of the four lv fold devices alone, so it is not one
-device's offset but the search itself. A 1e-9 S gmin left 9 of 16 samples failing. The fallback is
-now ngspice's transient operating point with the supplies ramped over 10 us (optran in the
-fixture), which took the failures at fast_hot |A| = 0 from 12 to 3 of 16. The samples that still
-fail stop with "timestep too small" on conv_in's input npn (xin.xq3) during the ramp, the device
-that also carries the largest VCE at power-up.
+taken out, and still fails with the mismatch of the four lv fold devices alone. Gmin stepping with
+debug output stalls near 3.2e-7 S while the node voltages move by under 0.5 mV between its last
+steps, and a plain Newton start gives NaN at once, so it is a numerical failure of the search and
+not a missing solution. A 1e-9 S gmin, KLU, other pivot tolerances, a stronger rshunt, a smaller
+gmin factor, a 1 Mohm DC path at B or L and a 200 kohm path across each fold's common gate were each
+tried on that sample and none converged.
+
+The fallback is now ngspice's transient operating point with the supplies ramped as a raised cosine
+(optran in the fixture). The first setting, 20 us with a 10 us ramp, gave results that were not an
+operating point: this ngspice keeps the last source factor for the analyses that follow, and the
+cosine is back at zero at twice the ramp time, so AC runs saw no supply and the channel transient
+started from 0 V. The ramp now ends at the stop time (10 us). With it the channel run at fast_hot
+|A| = 0 gives 21.2 dB with the tone gain 0.59 dB from the AC gain, and 47 of the 48 mismatch
+samples of the tuning bench at tt give a figure; one (|A| = 3, sample 2) stalled for 30 minutes in
+the transient search and is now cut off by the bench's time limit. Samples that fail for good stop
+on conv_in's input npn (xin.xq3) during the ramp, the device that also carries the largest VCE at
+power-up.
+
+## Tuning law in mismatch
+
+In that run the tuning law error is under 6% in 44 of the 47 samples that ran, but sample 12 reads
+11.7, 14.0 and 15.9% at |A| = 1, 2 and 3, and two more read 6.05 and 7.44%. An error of the same
+size at every setting points at f0(0): at |A| = 0 INT2 alone takes every DC offset current into B
+(conv_in's class-AB output, the damping folds against their sinks), because INT1 pins the DC level
+of B, so INT2's bias and gm move with them. At |A| = 3 the offset is shared by sixteen units. This is
+open: the offsets into B must come down against the unit's 50 uA, mostly conv_in's output, whose
+DC is the difference of two copies of a 520 uA class-AB current.
+
+## Noise
+
+The noise split (doc/runs.md) puts 66% of the output noise at |A| = 3 in INT1 and 24% in the
+feedback units, both because noise at L reaches B through the whole feedback weight. In INT1 the
+largest parts are the npn mirror onto L (QD2 and QM), the Y follower and its current source. First
+attempt: 0.5 kohm emitter resistors in QD2 and QM (0.1 V at 200 uA). Noise at fast_hot |A| = 3 fell
+from 16.86 to 14.49 nV/rtHz (`signoff sim` on a scratch copy of the cells), but the operating point
+at tt |A| = 3 no longer converged within 19 minutes, so the change was not taken. The row stays
+open at 15.7 nV/rtHz at tt and 16.9 at fast_hot.
