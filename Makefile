@@ -9,7 +9,7 @@ CORNER ?= tt
 
 CELLS := $(patsubst cells/%.spice,%,$(wildcard cells/*.spice))
 
-.PHONY: netlists sim signoff test check channel unit
+.PHONY: netlists sim signoff test check channel unit core
 .DELETE_ON_ERROR:
 
 # A netlist counts as empty when it holds no device line
@@ -38,4 +38,19 @@ check: netlists test signoff
 unit: netlists
 	for corner in tt slow_cold fast_hot; do \
 		signoff sim $(CONFIG) unit --corner $$corner --out build/unit/unit_$$corner; \
+	done
+
+# The core's analog configuration takes one schematic file, so the core's SPICE hierarchy and its
+# leaf cells are written into build/polagil_core.spice.
+CORE_LEAVES := $(patsubst %,cells/%.spice,polagil_conv_int polagil_conv_int1 polagil_slice_bias \
+	polagil_conv_qslice polagil_conv_fold polagil_conv_ofold)
+
+build/polagil_core.spice: spice/polagil_core.sp spice/polagil_conv_fb.sp spice/polagil_conv_q.sp \
+		$(CORE_LEAVES) scripts/onefile.tcl
+	tclsh scripts/onefile.tcl $@ spice/polagil_core.sp $(CORE_LEAVES)
+
+# core tuning law at the three corners, settings 1 to 3
+core: netlists build/polagil_core.spice
+	for corner in tt slow_cold fast_hot; do \
+		signoff sim signoff/polagil_core.toml core --corner $$corner --out build/core/$$corner; \
 	done
