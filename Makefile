@@ -9,7 +9,7 @@ CORNER ?= tt
 
 CELLS := $(patsubst cells/%.spice,%,$(wildcard cells/*.spice))
 
-.PHONY: netlists sim signoff test check channel unit core
+.PHONY: netlists sim signoff test check channel unit core noise-split
 .DELETE_ON_ERROR:
 
 # A netlist counts as empty when it holds no device line
@@ -54,3 +54,13 @@ core: netlists build/polagil_core.spice
 	for corner in tt slow_cold fast_hot; do \
 		signoff sim signoff/polagil_core.toml core --corner $$corner --out build/core/$$corner; \
 	done
+
+# Design-review runs: each writes its record into doc/runs.md.
+
+# input noise at setting 3 by block, tt and fast_hot
+noise-split: netlists
+	rm -rf build/runs/noise
+	for corner in tt fast_hot; do \
+		signoff sim $(CONFIG) noise_split --corner $$corner --at acode=3 --out build/runs/noise/$$corner; \
+	done
+	tclsh scripts/runs.tcl noise

@@ -1,0 +1,54 @@
+# Scripts of the design-review runs on inputs with a known answer
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+
+# exit status and name = value figures of a script run
+proc runScript {script args} {
+    set status 0
+    if {[catch {exec tclsh [file join $::root scripts $script] {*}$args 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> name value]} {dict set figures $name $value}
+    }
+    return [list $status $figures $output]
+}
+
+proc near {figures want} {
+    set wrong {}
+    foreach {name value} $want {
+        if {![dict exists $figures $name]} {
+            lappend wrong "$name missing"
+        } elseif {abs([dict get $figures $name] - $value) > 1e-3*max(abs($value), 1e-3)} {
+            lappend wrong "$name = [dict get $figures $name], expected $value"
+        }
+    }
+    return $wrong
+}
+
+# Parts of a device are left out, and the core's clamp xqcl is no Q slice.
+test runs-noise-known {noise split of a known plot} -body {
+    lassign [runScript noise_split.tcl [file join $cases noisesplit_known.txt]] status figures
+    list $status [near $figures {
+        noise_total_nv 1 noise_source_nv 0.2 noise_source_pct 4 noise_conv_in_nv 0.4
+        noise_conv_in_pct 16 noise_int1_nv 0.8 noise_int1_pct 64 noise_q_nv 0
+        noise_core_leads_clamp_nv 0.4 noise_core_leads_clamp_pct 16
+    }]
+} -result {0 {}}
+
+foreach {case message} {
+    garbled {unreadable value}
+    unassigned {no block for noise source}
+    short {the devices add up to}
+    missing {cannot read}
+} {
+    test runs-noise-$case "noise split fails on a $case plot" -body {
+        lassign [runScript noise_split.tcl [file join $cases noisesplit_$case.txt]] status figures output
+        list $status [string match "*$message*" $output]
+    } -result {1 1}
+}
