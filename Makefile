@@ -6,10 +6,11 @@ export PDK_ROOT
 CONFIG := signoff/polagil.toml
 BENCH ?= channel
 CORNER ?= tt
+JOBS ?= 2
 
 CELLS := $(patsubst cells/%.spice,%,$(wildcard cells/*.spice))
 
-.PHONY: netlists sim signoff test check channel unit core noise-split
+.PHONY: netlists sim signoff test check channel unit core noise-split kick-table core-dc level-sweep
 .DELETE_ON_ERROR:
 
 # A netlist counts as empty when it holds no device line
@@ -64,3 +65,32 @@ noise-split: netlists
 		signoff sim $(CONFIG) noise_split --corner $$corner --at acode=3 --out build/runs/noise/$$corner; \
 	done
 	tclsh scripts/runs.tcl noise
+
+# kick at every setting and corner: decay or growth rate and signed pole Q
+kick-table: netlists
+	rm -rf build/runs/kick
+	for corner in tt slow_cold fast_hot; do for setting in 0 1 2 3; do \
+		signoff sim $(CONFIG) kick --corner $$corner --at acode=$$setting \
+			--out build/runs/kick/$${corner}_$$setting; \
+	done; done
+	tclsh scripts/runs.tcl kick
+
+# core alone at settings 1 to 3 and three corners: unit currents, DC balance of B and L, the L-to-B
+# transconductance and the conductance at B, each against setting 0
+core-dc: netlists
+	rm -rf build/runs/core_dc
+	for corner in tt slow_cold fast_hot; do for setting in 1 2 3; do \
+		signoff sim $(CONFIG) core_dc --corner $$corner --at acode=$$setting \
+			--out build/runs/core_dc/$${corner}_$$setting; \
+	done; done
+	tclsh scripts/runs.tcl core_dc
+	tclsh scripts/runs.tcl damping build/runs/core_dc
+
+# tone alone from -60 to -25 dBm at settings 0 and 3 (tt), and at -40 dBm at the extreme corners
+level-sweep: netlists
+	rm -rf build/runs/level
+	signoff sim $(CONFIG) level -j $(JOBS) --corner tt --at acode=0,3 \
+		--at level_dbm=-60,-55,-50,-45,-40,-35,-30,-25 --out build/runs/level/tt
+	signoff sim $(CONFIG) level -j $(JOBS) --corner slow_cold,fast_hot --at acode=0,3 --at level_dbm=-40 \
+		--out build/runs/level/corners
+	tclsh scripts/runs.tcl level

@@ -11,7 +11,7 @@ proc runs::fail {message} {
 }
 
 # Every run folder of BENCH below FOLDER, as dicts of corner, at (parameter list), time, figures
-# and failure. A run folder is named CORNER or CORNER_NAME_VALUE..., as signoff sim writes them.
+# and failure. A run whose log holds an error gives no figures. A run folder is named CORNER or CORNER_NAME_VALUE..., as signoff sim writes them.
 proc runs::collect {folder bench} {
     set result {}
     foreach log [lsort [glob -nocomplain -directory $folder -join * spec $bench * run.log]] {
@@ -28,12 +28,18 @@ proc runs::collect {folder bench} {
         foreach file [list $log [file join [file dirname $log] post.log]] {
             if {![file exists $file]} continue
             foreach line [split [kit::read_file $file] \n] {
-                if {[regexp {^\s*([a-z][a-z_0-9]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$} $line -> name value]} {
+                if {[regexp {^\s*([a-z][a-z_0-9]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
                     dict set figures $name $value
                 } elseif {$failure eq "" && ([regexp {^Error} $line] || [regexp {^[a-z_]+: [a-zA-Z]} $line])} {
                     set failure [string trim $line]
                 }
             }
+        }
+        # Any ngspice error voids the run, as it does in signoff.
+        if {[string match Error* $failure]} {set figures [dict create]}
+        if {$failure eq "" && [dict size $figures] == 0} {
+            set lines [lsearch -all -inline -not -regexp [split [kit::read_file $log] \n] {^\s*$|^OSDI}]
+            set failure "the log stops after: [string trim [lindex $lines end]]"
         }
         set time [clock format [file mtime $log] -format {%Y-%m-%d %H:%M} -timezone :UTC]
         lappend result [dict create corner $corner at $at time $time figures $figures failure $failure]
@@ -46,8 +52,8 @@ proc runs::figure {run name {format %.3g}} {
     set figures [dict get $run figures]
     if {![dict exists $figures $name]} {return "no value"}
     set value [dict get $figures $name]
-    if {![string is double -strict $value]} {return $value}
-    return [format $format $value]
+    if {[catch {format $format $value} text]} {return $value}
+    return $text
 }
 
 proc runs::table {header rows} {

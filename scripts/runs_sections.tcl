@@ -34,3 +34,106 @@ xdut.xout and xdut.xbias. The limit is 12 nV/rtHz.
 
 [table $header $rows][misses $runs noise_total_nv]"
 }
+
+proc runs::section_kick {folder} {
+    set runs [order [collect $folder kick] acode]
+    set rows {}
+    foreach run $runs {
+        set verdict "no value"
+        if {[dict exists $run figures sigma_per_us]} {
+            set verdict [expr {[dict get $run figures sigma_per_us] < 0 ? "decays" : "grows"}]
+        }
+        lappend rows [list [dict get $run corner] [at $run acode] [figure $run sigma_per_us] \
+            [figure $run ring_mhz %.1f] [figure $run pole_q] [figure $run half_cycles %.0f] $verdict]
+    }
+    return "## Kick at every setting and corner
+
+Ringing of RFOUT after a 10 mV, 100 ps kick of the source EMF with no signal, from
+`make kick-table` (`signoff sim signoff/polagil.toml kick --corner C --at acode=N`) on the
+schematic, [design], [times $runs]. The rate sigma is the slope of the log swing over the
+half-cycles fitted, negative for a decaying mode, and the pole Q has its sign (negative for a
+growing mode).
+
+[table {corner {\|A\|} {sigma (1/us)} {ring (MHz)} {pole Q} half-cycles mode} $rows][misses $runs sigma_per_us]"
+}
+
+# smallest and largest of the figures NAMES of a run, or "no value" when one is missing
+proc runs::span {run names} {
+    set values {}
+    foreach name $names {
+        if {![dict exists $run figures $name]} {return "no value"}
+        lappend values [dict get $run figures $name]
+    }
+    set values [lsort -real $values]
+    return "[format %.4g [lindex $values 0]] to [format %.4g [lindex $values end]]"
+}
+
+proc runs::enabled_units {setting} {
+    set names {}
+    foreach {slice count} {1 3 2 5 3 7} {
+        if {$slice > $setting} break
+        for {set unit 1} {$unit <= $count} {incr unit} {lappend names fb_${slice}_${unit}_ua}
+    }
+    return $names
+}
+
+proc runs::section_core_dc {folder} {
+    set runs [order [collect $folder core_dc] acode]
+    set rows {}
+    foreach run $runs {
+        lappend rows [list [dict get $run corner] [at $run acode] [figure $run int2_ua %.4g] \
+            [span $run [enabled_units [at $run acode]]] [figure $run int2_net_b_ua %.2f] \
+            [figure $run fb_net_b_ua %.2f] [figure $run in_net_b_ua %.2f] [figure $run q_int1_net_b_ua %.2f] \
+            [figure $run l_clamp_ua %.2g] [figure $run lb_ratio %.4g] [figure $run lb_law_error_pct %.2f] \
+            [figure $run lb_held_ratio %.4g] [figure $run lb_held_law_error_pct %.2f]]
+    }
+    return "## Unit currents, DC balance and the L-to-B transconductance
+
+The core alone between its port models (benches/core_ports.sp), from `make core-dc`
+(`signoff sim signoff/polagil.toml core_dc --corner C --at acode=N`) on the schematic, [design],
+[times $runs]. Currents are the DC collector currents of INT2's and each enabled feedback unit's
+output npn, and the net DC current that each block delivers into B (INT2 and the feedback units
+with their B sources, conv_in from its port model, the Q slices and INT1's input as the rest).
+The L clamp's current flows from L to VCMH. The L-to-B transconductance is the current into B,
+held at its level, per volt on L at 1 MHz, over the same at setting 0 in the same run, against
+(1 + \\|A\\|)^2 within 1%. It is given with VCMH as built and with VCMH held at its level.
+
+[table {corner {\|A\|} {INT2 (uA)} {feedback units (uA)} {INT2 net into B (uA)} {feedback net into B (uA)} {conv_in into B (uA)} {Q and INT1 into B (uA)} {L clamp (uA)} {L-to-B ratio} {error (%)} {ratio, VCMH held} {error, VCMH held (%)}} $rows][misses $runs lb_law_error_pct]"
+}
+
+proc runs::section_damping {folder} {
+    set runs [order [collect $folder core_dc] acode]
+    set rows {}
+    foreach run $runs {
+        lappend rows [list [dict get $run corner] [at $run acode] [figure $run gb_ms %.4g] \
+            [figure $run gb_ratio %.4g] [figure $run gb_law_error_pct %.1f]]
+    }
+    return "## Conductance at B against the setting
+
+The real part of the admittance at B at the setting's nominal f0, (1 + \\|A\\|) x 200 MHz, with L
+held at its level, over the same at setting 0 and 200 MHz in the same run, against 1 + \\|A\\|
+within 3%. It holds the Q slices' damping, the output conductance of every conveyor on B and the
+loss of C_B's lead resistor, which grows with the square of the frequency. From the runs of
+`make core-dc` on the schematic, [design], [times $runs].
+
+[table {corner {\|A\|} {G_B (mS)} {over setting 0} {error (%)}} $rows][misses $runs gb_law_error_pct]"
+}
+
+proc runs::section_level {folder} {
+    set runs [order [collect $folder level] acode level_dbm]
+    set rows {}
+    foreach run $runs {
+        lappend rows [list [dict get $run corner] [at $run acode] [at $run level_dbm] \
+            [figure $run tone_gain_db %.2f] [figure $run compression_db %.2f] [figure $run hd3_dbc %.1f]]
+    }
+    return "## Tone level sweep
+
+A tone alone at f0 of the setting (from the AC peak of the same run), at the available power of
+the 50-ohm source, from `make level-sweep` (`signoff sim signoff/polagil.toml level --corner C
+--at acode=N --at level_dbm=P`, 20 periods after 150 ns, bins taken by scripts/tone_level.tcl) on
+the schematic, [design], [times $runs]. The tone gain is RFOUT over the source EMF at f0; the
+compression is the AC gain at f0 over it, and HD3 is RFOUT's 3 f0 bin over its f0 bin. The budget
+is at most 1 dB of compression and -30 dBc at -40 dBm.
+
+[table {corner {\|A\|} {level (dBm)} {tone gain (dB)} {compression (dB)} {HD3 (dBc)}} $rows][misses $runs hd3_dbc]"
+}

@@ -52,3 +52,26 @@ foreach {case message} {
         list $status [string match "*$message*" $output]
     } -result {1 1}
 }
+
+# A level case folder holds run_log.txt, copied to run.log as a bench run leaves it.
+proc levelCase {case} {
+    set work [file join $::root build tests tonelevel_$case]
+    file delete -force $work
+    file mkdir $work
+    file copy [file join $::cases tonelevel_$case tone_level.txt] $work
+    file copy [file join $::cases tonelevel_$case run_log.txt] [file join $work run.log]
+    return [runScript tone_level.tcl $work]
+}
+
+# half amplitude with a 1% third harmonic and a DC offset, over an AC gain of 1
+test runs-level-known {tone gain, compression and HD3 of a known wave} -body {
+    lassign [levelCase known] status figures
+    list $status [near $figures {tone_gain_db -6.0206 compression_db 6.0206 hd3_dbc -40}]
+} -result {0 {}}
+
+foreach {case message} {garbled {unreadable line} nogain {no positive peak_gain}} {
+    test runs-level-$case "tone level fails on a $case case" -body {
+        lassign [levelCase $case] status figures output
+        list $status [string match "*$message*" $output]
+    } -result {1 1}
+}

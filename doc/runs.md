@@ -13,7 +13,7 @@ Input-referred noise density at f0 of setting 3, by block: each block's share of
 over the gain from the source EMF, and its percent of the output noise power. Made by
 `make noise-split` (`signoff sim signoff/polagil.toml noise_split --corner C --at acode=3`, one
 .noise point with every device's contribution, grouped by scripts/noise_split.tcl) on the
-schematic, commit 0fe4aaf, 2026-12-23 15:21 to 2026-12-23 15:21 UTC. The blocks are the instance groups xdut.xin, xdut.xcore.xi1,
+schematic, commit c31403c, 2026-12-23 15:25 to 2026-12-23 15:25 UTC. The blocks are the instance groups xdut.xin, xdut.xcore.xi1,
 xdut.xcore.xi2 with xsb0 and xmb0, xdut.xcore.xfb, xdut.xcore.xq, the rest of xdut.xcore,
 xdut.xout and xdut.xbias. The limit is 12 nV/rtHz.
 
@@ -32,3 +32,88 @@ xdut.xout and xdut.xbias. The limit is 12 nV/rtHz.
 | total | 15.8 | 100 | 17 | 100 |
 | f0 (MHz) | 840.8 |  | 925.2 |  |
 <!-- end noise -->
+
+<!-- run kick -->
+## Kick at every setting and corner
+
+Ringing of RFOUT after a 10 mV, 100 ps kick of the source EMF with no signal, from
+`make kick-table` (`signoff sim signoff/polagil.toml kick --corner C --at acode=N`) on the
+schematic, commit c31403c, 2026-12-23 15:26 to 2026-12-23 15:42 UTC. The rate sigma is the slope of the log swing over the
+half-cycles fitted, negative for a decaying mode, and the pole Q has its sign (negative for a
+growing mode).
+
+| corner | \|A\| | sigma (1/us) | ring (MHz) | pole Q | half-cycles | mode |
+|---|---|---|---|---|---|---|
+| tt | 0 | -133 | 203.7 | 4.84 | 13 | decays |
+| tt | 1 | -318 | 409.0 | 4.07 | 12 | decays |
+| tt | 2 | -514 | 622.6 | 3.83 | 12 | decays |
+| tt | 3 | no value | no value | no value | no value | no value |
+| slow_cold | 0 | -130 | 181.7 | 4.42 | 13 | decays |
+| slow_cold | 1 | -315 | 366.3 | 3.69 | 11 | decays |
+| slow_cold | 2 | -520 | 557.7 | 3.41 | 10 | decays |
+| slow_cold | 3 | -700 | 757.8 | 3.44 | 10 | decays |
+| fast_hot | 0 | -136 | 229.8 | 5.33 | 16 | decays |
+| fast_hot | 1 | -306 | 457.7 | 4.72 | 14 | decays |
+| fast_hot | 2 | -460 | 690.4 | 4.74 | 14 | decays |
+| fast_hot | 3 | -544 | 925.3 | 5.36 | 16 | decays |
+
+Runs that gave no figure:
+
+- tt acode = 3 (2026-12-23 15:28 UTC): the log stops after: Note: Transient op started
+<!-- end kick -->
+
+<!-- run core_dc -->
+## Unit currents, DC balance and the L-to-B transconductance
+
+The core alone between its port models (benches/core_ports.sp), from `make core-dc`
+(`signoff sim signoff/polagil.toml core_dc --corner C --at acode=N`) on the schematic, commit c31403c,
+2026-12-23 15:44 to 2026-12-23 15:46 UTC. Currents are the DC collector currents of INT2's and each enabled feedback unit's
+output npn, and the net DC current that each block delivers into B (INT2 and the feedback units
+with their B sources, conv_in from its port model, the Q slices and INT1's input as the rest).
+The L clamp's current flows from L to VCMH. The L-to-B transconductance is the current into B,
+held at its level, per volt on L at 1 MHz, over the same at setting 0 in the same run, against
+(1 + \|A\|)^2 within 1%. It is given with VCMH as built and with VCMH held at its level.
+
+| corner | \|A\| | INT2 (uA) | feedback units (uA) | INT2 net into B (uA) | feedback net into B (uA) | conv_in into B (uA) | Q and INT1 into B (uA) | L clamp (uA) | L-to-B ratio | error (%) | ratio, VCMH held | error, VCMH held (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 56.78 | 56.78 to 56.78 | -1.21 | -3.63 | 0.57 | 4.28 | -2.6e-05 | 2.531 | -36.72 | 3.921 | -1.98 |
+| tt | 2 | 56.38 | 56.38 to 56.38 | -0.81 | -6.48 | 0.86 | 6.43 | -2.6e-05 | 4.396 | -51.16 | 8.758 | -2.68 |
+| tt | 3 | 56.18 | 56.18 to 56.18 | -0.61 | -9.13 | 1.14 | 8.60 | -2.6e-05 | 6.456 | -59.65 | 15.51 | -3.07 |
+| slow_cold | 1 | 42.89 | 42.89 to 42.89 | -0.39 | -1.18 | 0.57 | 1.01 | -2.6e-05 | 2.489 | -37.78 | 3.964 | -0.90 |
+| slow_cold | 2 | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
+| slow_cold | 3 | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
+| fast_hot | 1 | 69.3 | 69.3 to 69.3 | -2.07 | -6.22 | 0.57 | 7.72 | -2.4e-05 | 2.555 | -36.13 | 3.89 | -2.76 |
+| fast_hot | 2 | 68.61 | 68.61 to 68.61 | -1.38 | -11.06 | 0.86 | 11.59 | -2.4e-05 | 4.457 | -50.48 | 8.665 | -3.72 |
+| fast_hot | 3 | 68.26 | 68.26 to 68.26 | -1.04 | -15.56 | 1.14 | 15.46 | -2.4e-05 | 6.556 | -59.02 | 15.32 | -4.24 |
+
+Runs that gave no figure:
+
+- slow_cold acode = 2 (2026-12-23 15:45 UTC): Error: Transient op failed, timestep too small
+- slow_cold acode = 3 (2026-12-23 15:46 UTC): Error: Transient op failed, timestep too small
+<!-- end core_dc -->
+<!-- run damping -->
+## Conductance at B against the setting
+
+The real part of the admittance at B at the setting's nominal f0, (1 + \|A\|) x 200 MHz, with L
+held at its level, over the same at setting 0 and 200 MHz in the same run, against 1 + \|A\|
+within 3%. It holds the Q slices' damping, the output conductance of every conveyor on B and the
+loss of C_B's lead resistor, which grows with the square of the frequency. From the runs of
+`make core-dc` on the schematic, commit c31403c, 2026-12-23 15:44 to 2026-12-23 15:46 UTC.
+
+| corner | \|A\| | G_B (mS) | over setting 0 | error (%) |
+|---|---|---|---|---|
+| tt | 1 | 2.394 | 2.661 | 33.0 |
+| tt | 2 | 4.256 | 4.731 | 57.7 |
+| tt | 3 | 6.424 | 7.141 | 78.5 |
+| slow_cold | 1 | 2.743 | 2.728 | 36.4 |
+| slow_cold | 2 | no value | no value | no value |
+| slow_cold | 3 | no value | no value | no value |
+| fast_hot | 1 | 2.089 | 2.578 | 28.9 |
+| fast_hot | 2 | 3.646 | 4.5 | 50.0 |
+| fast_hot | 3 | 5.475 | 6.757 | 68.9 |
+
+Runs that gave no figure:
+
+- slow_cold acode = 2 (2026-12-23 15:45 UTC): Error: Transient op failed, timestep too small
+- slow_cold acode = 3 (2026-12-23 15:46 UTC): Error: Transient op failed, timestep too small
+<!-- end damping -->
