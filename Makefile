@@ -10,7 +10,7 @@ JOBS ?= 2
 
 CELLS := $(patsubst cells/%.spice,%,$(wildcard cells/*.spice))
 
-.PHONY: netlists sim signoff test check channel unit core noise-split kick-table core-dc level-sweep
+.PHONY: netlists sim signoff test check channel unit core noise-split kick-table core-dc level-sweep rail-inject startup-settings
 .DELETE_ON_ERROR:
 
 # A netlist counts as empty when it holds no device line
@@ -56,12 +56,13 @@ core: netlists build/polagil_core.spice
 		signoff sim signoff/polagil_core.toml core --corner $$corner --out build/core/$$corner; \
 	done
 
-# Design-review runs: each writes its record into doc/runs.md.
+# Design-review runs: each writes its record into doc/runs.md. A failed run does not stop the
+# target, so that the record lists it, and scripts/runs.tcl then exits non-zero.
 
 # input noise at setting 3 by block, tt and fast_hot
 noise-split: netlists
 	rm -rf build/runs/noise
-	for corner in tt fast_hot; do \
+	-for corner in tt fast_hot; do \
 		signoff sim $(CONFIG) noise_split --corner $$corner --at acode=3 --out build/runs/noise/$$corner; \
 	done
 	tclsh scripts/runs.tcl noise
@@ -69,7 +70,7 @@ noise-split: netlists
 # kick at every setting and corner: decay or growth rate and signed pole Q
 kick-table: netlists
 	rm -rf build/runs/kick
-	for corner in tt slow_cold fast_hot; do for setting in 0 1 2 3; do \
+	-for corner in tt slow_cold fast_hot; do for setting in 0 1 2 3; do \
 		signoff sim $(CONFIG) kick --corner $$corner --at acode=$$setting \
 			--out build/runs/kick/$${corner}_$$setting; \
 	done; done
@@ -79,18 +80,33 @@ kick-table: netlists
 # transconductance and the conductance at B, each against setting 0
 core-dc: netlists
 	rm -rf build/runs/core_dc
-	for corner in tt slow_cold fast_hot; do for setting in 1 2 3; do \
+	-for corner in tt slow_cold fast_hot; do for setting in 1 2 3; do \
 		signoff sim $(CONFIG) core_dc --corner $$corner --at acode=$$setting \
 			--out build/runs/core_dc/$${corner}_$$setting; \
 	done; done
-	tclsh scripts/runs.tcl core_dc
+	-tclsh scripts/runs.tcl core_dc
 	tclsh scripts/runs.tcl damping build/runs/core_dc
 
 # tone alone from -60 to -25 dBm at settings 0 and 3 (tt), and at -40 dBm at the extreme corners
 level-sweep: netlists
 	rm -rf build/runs/level
-	signoff sim $(CONFIG) level -j $(JOBS) --corner tt --at acode=0,3 \
+	-signoff sim $(CONFIG) level -j $(JOBS) --corner tt --at acode=0,3 \
 		--at level_dbm=-60,-55,-50,-45,-40,-35,-30,-25 --out build/runs/level/tt
-	signoff sim $(CONFIG) level -j $(JOBS) --corner slow_cold,fast_hot --at acode=0,3 --at level_dbm=-40 \
+	-signoff sim $(CONFIG) level -j $(JOBS) --corner slow_cold,fast_hot --at acode=0,3 --at level_dbm=-40 \
 		--out build/runs/level/corners
 	tclsh scripts/runs.tcl level
+
+# 1 mA at 1 MHz and at f0 into VCM1, VCMH and VGL in turn, settings 0 and 3, three corners
+rail-inject: netlists
+	rm -rf build/runs/rail
+	-signoff sim $(CONFIG) rail_inject -j $(JOBS) --corner tt,slow_cold,fast_hot --at acode=0,3 \
+		--out build/runs/rail
+	tclsh scripts/runs.tcl rail
+
+# startup at settings 1 and 2; STARTUP_CORNERS narrows the corners
+STARTUP_CORNERS ?= tt,slow_cold,fast_hot
+startup-settings: netlists
+	rm -rf build/runs/startup
+	-signoff sim $(CONFIG) startup -j $(JOBS) --corner $(STARTUP_CORNERS) --at acode=1,2 \
+		--out build/runs/startup
+	tclsh scripts/runs.tcl startup

@@ -3,7 +3,9 @@
 
 source [file join [file dirname [file normalize [info script]]] kit.tcl]
 
-namespace eval runs {}
+namespace eval runs {
+    variable missed 0
+}
 
 proc runs::fail {message} {
     puts stderr "runs: $message"
@@ -14,7 +16,9 @@ proc runs::fail {message} {
 # and failure. A run whose log holds an error gives no figures. A run folder is named CORNER or CORNER_NAME_VALUE..., as signoff sim writes them.
 proc runs::collect {folder bench} {
     set result {}
-    foreach log [lsort [glob -nocomplain -directory $folder -join * spec $bench * run.log]] {
+    set logs [concat [glob -nocomplain -directory $folder -join spec $bench * run.log] \
+        [glob -nocomplain -directory $folder -join * spec $bench * run.log]]
+    foreach log [lsort $logs] {
         set where [file tail [file dirname $log]]
         if {![regexp {^(tt|slow_cold|fast_hot)(?:_(.*))?$} $where -> corner rest]} {
             fail "unexpected run folder $where"
@@ -93,6 +97,7 @@ proc runs::misses {runs figure} {
     set text ""
     foreach run $runs {
         if {[dict exists $run figures $figure]} continue
+        incr ::runs::missed
         set reason [dict get $run failure]
         if {$reason eq ""} {set reason "no $figure printed"}
         set at [join [lmap {name value} [dict get $run at] {list $name = $value}]]
@@ -148,4 +153,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {runs::section_$name $folder} text]} {runs::fail $::errorInfo}
     runs::write $doc $name $text
     puts -nonewline $text
+    if {$runs::missed > 0} {
+        puts stderr "runs: $runs::missed runs gave no figure"
+        exit 1
+    }
 }

@@ -137,3 +137,48 @@ is at most 1 dB of compression and -30 dBc at -40 dBm.
 
 [table {corner {\|A\|} {level (dBm)} {tone gain (dB)} {compression (dB)} {HD3 (dBc)}} $rows][misses $runs hd3_dbc]"
 }
+
+proc runs::section_rail {folder} {
+    set runs [order [collect $folder rail_inject] acode]
+    set rows {}
+    foreach run $runs {
+        set row [list [dict get $run corner] [at $run acode]]
+        foreach rail {vcm1 vcmh vgl} {
+            lappend row [figure $run ${rail}_mv] [figure $run ${rail}_b_mv] [figure $run ${rail}_f0_mv] [figure $run ${rail}_b_f0_mv]
+        }
+        lappend rows $row
+    }
+    set header {corner {\|A\|}}
+    foreach rail {VCM1 VCMH VGL} {
+        lappend header "$rail at 1 MHz" "B at 1 MHz" "$rail at f0" "B at f0"
+    }
+    return "## Injection into the core rails
+
+1 mA of AC current into VCM1, VCMH and VGL in turn, at 1 MHz and at the setting's nominal f0,
+(1 + \\|A\\|) x 200 MHz, with the ripple in mV on the rail itself and at B. The core sits alone
+between its port models (benches/core_ports.sp) with its bias from polagil_bias, from `make
+rail-inject` (`signoff sim signoff/polagil.toml rail_inject --corner C --at acode=N`) on the
+schematic, [design], [times $runs]. The analysis is small-signal, so a figure is the rail's or
+B's transimpedance in ohms, and a ripple larger than the rail's headroom only says that the node
+is not held at that frequency.
+
+[table $header $rows][misses $runs vcm1_mv]"
+}
+
+proc runs::section_startup {folder} {
+    set runs [order [collect $folder startup] acode]
+    set rows {}
+    foreach run $runs {
+        lappend rows [list [dict get $run corner] [at $run acode] [figure $run idle_ratio %.2g] \
+            [figure $run tone_gain_error_db %.2f] [figure $run rejection_db %.1f]]
+    }
+    return "## Start-up at settings 1 and 2
+
+The startup bench (supplies and references ramped from zero, the channel stimulus at 2.8 us,
+rejection over 1 us from 3 us, RFOUT quiet before the stimulus and the tone gain within 3 dB of
+the AC gain) at settings 1 and 2, from `make startup-settings` (`signoff sim
+signoff/polagil.toml startup --corner C --at acode=1,2`) on the schematic, [design],
+[times $runs]. The row's limit is 15 dB.
+
+[table {corner {\|A\|} {idle ratio} {tone gain error (dB)} {rejection (dB)}} $rows][misses $runs rejection_db]"
+}

@@ -117,3 +117,28 @@ Runs that gave no figure:
 - slow_cold acode = 2 (2026-12-23 15:45 UTC): Error: Transient op failed, timestep too small
 - slow_cold acode = 3 (2026-12-23 15:46 UTC): Error: Transient op failed, timestep too small
 <!-- end damping -->
+
+<!-- run rail -->
+## Injection into the core rails
+
+1 mA of AC current into VCM1, VCMH and VGL in turn, at 1 MHz and at the setting's nominal f0,
+(1 + \|A\|) x 200 MHz, with the ripple in mV on the rail itself and at B. The core sits alone
+between its port models (benches/core_ports.sp) with its bias from polagil_bias, from `make
+rail-inject` (`signoff sim signoff/polagil.toml rail_inject --corner C --at acode=N`) on the
+schematic, commit b1f3b58, 2026-12-23 15:51 to 2026-12-23 15:56 UTC. The analysis is small-signal, so a figure is the rail's or
+B's transimpedance in ohms, and a ripple larger than the rail's headroom only says that the node
+is not held at that frequency.
+
+| corner | \|A\| | VCM1 at 1 MHz | B at 1 MHz | VCM1 at f0 | B at f0 | VCMH at 1 MHz | B at 1 MHz | VCMH at f0 | B at f0 | VGL at 1 MHz | B at 1 MHz | VGL at f0 | B at f0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 463 | 466 | 7.77 | 11.5 | 503 | 0.782 | 7.73 | 4.38 | 1.41e+04 | 35.9 | 936 | 26.6 |
+| tt | 3 | 463 | 466 | 1.99 | 3.98 | 121 | 0.119 | 1.93 | 4.27 | 1.39e+04 | 28.2 | 197 | 15.9 |
+| slow_cold | 0 | 489 | 494 | 6.98 | 6.97 | 527 | 0.819 | 7.02 | 2.8 | 1.54e+04 | 38.7 | 950 | 19 |
+| slow_cold | 3 | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
+| fast_hot | 0 | 449 | 452 | 8.79 | 12.1 | 491 | 0.778 | 8.7 | 3.36 | 1.28e+04 | 33.1 | 913 | 17.8 |
+| fast_hot | 3 | 449 | 452 | 2.22 | 3.85 | 116 | 0.124 | 2.21 | 3.5 | 1.27e+04 | 26.5 | 192 | 11 |
+
+Runs that gave no figure:
+
+- slow_cold acode = 3 (2026-12-23 15:55 UTC): Error: Transient op failed, timestep too small
+<!-- end rail -->
