@@ -75,3 +75,65 @@ foreach {case message} {garbled {unreadable line} nogain {no positive peak_gain}
         list $status [string match "*$message*" $output]
     } -result {1 1}
 }
+
+# A run tree as signoff sim leaves it, from case logs: {folder corner_at log ...}
+proc runTree {bench runs} {
+    set tree [file join $::root build tests runs_$bench]
+    file delete -force $tree
+    foreach {folder where log} $runs {
+        set run [file join $tree $folder spec $bench $where]
+        file mkdir $run
+        file copy [file join $::cases $log] [file join $run run.log]
+    }
+    return $tree
+}
+
+proc section {name tree} {
+    set doc [file join $tree runs.md]
+    lassign [runScript runs.tcl $name $tree $doc] status
+    return [list $status [readFile $doc]]
+}
+
+proc readFile {file} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# The growing mode sorts after tt although its folder sorts first, and the failed run's figure is
+# dropped because its log holds an error.
+test runs-record-kick {kick section from a run tree} -body {
+    set tree [runTree kick {
+        fast_hot_1 fast_hot_acode_1.0 runs_kick_growing.txt
+        tt_0 tt_acode_0.0 runs_kick_decaying.txt
+        tt_3 tt_acode_3.0 runs_kick_failed.txt
+    }]
+    lassign [section kick $tree] status text
+    list $status \
+        [regexp {\| tt \| 0 \| -133 \| 203.7 \| 4.84 \| 13 \| decays \|\n\| tt \| 3 \| no value[^\n]*\n\| fast_hot \| 1 \| 250 \| 450.0 \| -5.65 \| 10 \| grows \|} $text] \
+        [regexp -- {- tt acode = 3 \([^)]*\): Error: Transient op failed} $text]
+} -result {1 1 1}
+
+test runs-record-rewrite {a section written twice stands once} -body {
+    set tree [runTree kick {tt_0 tt_acode_0.0 runs_kick_decaying.txt}]
+    section kick $tree
+    lassign [section kick $tree] status text
+    list $status [regexp -all {<!-- run kick -->} $text] [regexp -all {## Kick} $text]
+} -result {0 1 1}
+
+# smallest and largest of the enabled units whatever their order; a missing unit gives no span
+test runs-record-units {feedback unit span of the core DC section} -body {
+    set tree [runTree core_dc {
+        tt_1 tt_acode_1.0 runs_core_dc_units.txt
+        tt_2 tt_acode_2.0 runs_core_dc_units.txt
+    }]
+    lassign [section core_dc $tree] status text
+    list $status [regexp {\| tt \| 1 \| 50 \| 40 to 50 \|} $text] [regexp {\| tt \| 2 \| 50 \| no value \|} $text]
+} -result {0 1 1}
+
+test runs-record-empty {no run of the bench fails} -body {
+    set tree [runTree kick {tt_0 tt_acode_0.0 runs_kick_decaying.txt}]
+    lassign [runScript runs.tcl noise $tree [file join $tree runs.md]] status figures output
+    list $status [string match "*no run of noise_split*" $output]
+} -result {1 1}
