@@ -27,7 +27,7 @@ sim: netlists
 channel: netlists
 	signoff sim $(CONFIG) channel --corner tt
 
-signoff: netlists
+signoff: netlists build/polagil_core.spice
 	tclsh scripts/signoff_all.tcl
 
 test:
@@ -52,9 +52,11 @@ build/polagil_core.spice: spice/polagil_core.sp spice/polagil_conv_fb.sp spice/p
 
 # core tuning law at the three corners, settings 1 to 3
 core: netlists build/polagil_core.spice
-	for corner in tt slow_cold fast_hot; do \
-		signoff sim signoff/polagil_core.toml core --corner $$corner --out build/core/$$corner; \
+	rm -rf build/runs/core
+	-for corner in tt slow_cold fast_hot; do \
+		signoff sim signoff/polagil_core.toml core --corner $$corner --out build/runs/core/$$corner; \
 	done
+	tclsh scripts/runs.tcl core
 
 # Design-review runs: each writes its record into doc/runs.md. A failed run does not stop the
 # target, so that the record lists it, and scripts/runs.tcl then exits non-zero.

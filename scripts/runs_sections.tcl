@@ -182,3 +182,21 @@ signoff/polagil.toml startup --corner C --at acode=1,2`) on the schematic, [desi
 
 [table {corner {\|A\|} {idle ratio} {tone gain error (dB)} {rejection (dB)}} $rows][misses $runs rejection_db]"
 }
+
+proc runs::section_core {folder} {
+    set runs [order [collect $folder core] acode]
+    set rows {}
+    foreach run $runs {
+        lappend rows [list [dict get $run corner] [at $run acode] [figure $run f0_mhz %.1f] \
+            [figure $run f0_base_mhz %.1f] [figure $run q %.3g] [figure $run law_error_pct %.2f]]
+    }
+    return "## Core tuning law
+
+The core alone, driven at B from a current source with conv_in's output admittance and loaded at
+OUT with conv_out's input (benches/core_ports.sp), its bias from polagil_bias, from `make core`
+(`signoff sim signoff/polagil_core.toml core --corner C`, settings 1 to 3) on the schematic,
+[design], [times $runs]. f0 is the peak of OUT, Q has the sign of the resonance, and the law error
+is \\|f0(\\|A\\|)/f0(0)/(1 + \\|A\\|) - 1\\|, at most 6%.
+
+[table {corner {\|A\|} {f0 (MHz)} {f0(0) (MHz)} Q {law error (%)}} $rows][misses $runs law_error_pct]"
+}

@@ -90,10 +90,15 @@ Tests, the project's own tests and the whole sign-off run on every configuration
     make check
 
 `bash .ci/run` installs the apt packages it needs, prints signoff/pending and runs `make check`.
-`make unit` prints the unit conveyor figures at three corners.
+`make unit` prints the unit conveyor figures at three corners, and `make core` the core's tuning
+law on its own configuration (signoff/polagil_core.toml), which takes the core as one schematic
+file written into build/. The design-review runs are make targets that print their figures and
+rewrite their section of doc/runs.md: `make noise-split`, `make kick-table`, `make core-dc`,
+`make level-sweep`, `make rail-inject` and `make startup-settings`.
 
 ## Documents
 
 - doc/design_review.rst: the plan's review findings, with the run that covers each
 - doc/failures.md: design failures met so far, with cause and fix
+- doc/runs.md: the design-review runs, with their figures, corners and times
 - doc/unit.md: the first cut's unit conveyor figures (the second cut's unit is measured by `make unit`)
