@@ -121,3 +121,59 @@ about 5%, which gives 205.7, 182.7 and 230.7 MHz at tt, slow_cold and fast_hot (
 At fast_hot |A| = 0 (channel and startup benches) and in 20 of 48 mismatch samples at tt, the
 operating point is still not found (run A). The default gmin of 1e-12 S was raised to 1e-10 S in the
 fixture, which let |A| = 1 converge; the remaining runs are open.
+
+# Design-review runs on the second cut
+
+The entries below come from the make targets of doc/runs.md, run on the schematic of commit c31403c
+on 2026-12-23 (times in doc/runs.md). None is fixed yet.
+
+## The core alone has no operating point at slow_cold, |A| = 3
+
+The core between its port models (`make core`, 15:10 to 15:12 UTC) finds no operating point at
+slow_cold |A| = 3: gmin stepping, source stepping and the transient operating point all fail. At
+|A| = 2 it converges only with conv_out's input returned to its own slow_cold level (1.146 V), not
+to the tt level, and with hold resistors of 1e12 ohm on B and L it fails at |A| = 2 as well
+(`make core-dc`). The whole filter converges at these points (run A), so the search path of the core
+is narrow rather than absent. The cause is not found yet.
+
+## Kick at tt, |A| = 3 times out in its operating point
+
+The kick bench at tt |A| = 3 falls back to the transient operating point and does not finish in
+10 minutes (`make kick-table`, 15:28 UTC), like the step bench at the same point in run A. The other
+eleven kicks decay, with pole Q 3.4 to 5.4.
+
+## INT1 sets the input noise
+
+At |A| = 3 the input noise is 15.8 nV/rtHz at tt and 17.0 at fast_hot against 12 (`make
+noise-split`). INT1 alone gives 12.8 and 13.6 nV/rtHz (66% and 64% of the power) and the feedback
+units 7.7 and 8.6 (24% and 26%); every other block is under 3.5. INT1's noise reaches B multiplied by
+1 + |A|, so the fix is INT1's own noise line of the budget (more units in parallel with C_L scaled,
+or more current), not the output chain.
+
+## Feedback units still deliver DC into B
+
+Every enabled feedback unit delivers -1.2 uA net DC into B at tt (-9.1 uA at |A| = 3, -15.6 uA at
+fast_hot), which the Q slices and INT1's input take up (`make core-dc`). The units now run at the
+same current as INT2 (56.2 to 56.8 uA at tt), but their B sources (55.6 uA) do not match their own
+npn current, so the offset is not nulled.
+
+## L-to-B transconductance under (1 + |A|)^2
+
+With VCMH held at its level, the L-to-B transconductance at 1 MHz over setting 0 is 2.0%, 2.7% and
+3.1% under (1 + |A|)^2 at tt and up to 4.2% under at fast_hot, against 1% (`make core-dc`). With
+VCMH as built it is 37% to 60% under, because at 1 MHz the rail is not an AC ground: it shows 121 to
+503 ohm to an injected current (`make rail-inject`), and the X currents of up to 16 units flow
+through it.
+
+## Conductance at B grows faster than 1 + |A|
+
+The real part of the admittance at B at the nominal f0, with L held, is 2.66, 4.73 and 7.14 times
+its value at setting 0 for |A| = 1, 2 and 3 at tt, against 2, 3 and 4 within 3% (`make core-dc`).
+The figure holds the loss of C_B's lead resistor, which grows with the square of the frequency, as
+well as the Q slices' damping.
+
+## VCM1 is no AC ground at 1 MHz
+
+1 mA into VCM1 at 1 MHz moves it by 463 mV at tt (449 to 489 mV over the corners), and B follows
+it within 1% (`make rail-inject`). At f0 the decoupling holds it to 2 to 9 mV. How far this moves f0
+and Q, which the plan's target names, is not measured by this run.
