@@ -124,12 +124,13 @@ fixture, which let |A| = 1 converge; the remaining runs are open.
 
 # Design-review runs on the second cut
 
-The entries below come from the make targets of doc/runs.md, run on the schematic of commit c31403c
-on 2026-12-23 (times in doc/runs.md). None is fixed yet.
+The entries below come from the make targets of doc/runs.md, run on 2026-12-23 on the schematic of
+cells/ and spice/ as they stand at commit c31403c (the commit and time of each run are in
+doc/runs.md). None is fixed yet.
 
 ## The core alone has no operating point at slow_cold, |A| = 3
 
-The core between its port models (`make core`, 15:10 to 15:12 UTC) finds no operating point at
+The core between its port models (`make core`) finds no operating point at
 slow_cold |A| = 3: gmin stepping, source stepping and the transient operating point all fail. At
 |A| = 2 it converges only with conv_out's input returned to its own slow_cold level (1.146 V), not
 to the tt level, and with hold resistors of 1e12 ohm on B and L it fails at |A| = 2 as well
@@ -139,7 +140,7 @@ is narrow rather than absent. The cause is not found yet.
 ## Kick at tt, |A| = 3 times out in its operating point
 
 The kick bench at tt |A| = 3 falls back to the transient operating point and does not finish in
-10 minutes (`make kick-table`, 15:28 UTC), like the step bench at the same point in run A. The other
+10 minutes (`make kick-table`), like the step bench at the same point in run A. The other
 eleven kicks decay, with pole Q 3.4 to 5.4.
 
 ## INT1 sets the input noise
