@@ -130,12 +130,13 @@ doc/runs.md). None is fixed yet.
 
 ## The core alone has no operating point at slow_cold, |A| = 3
 
-The core between its port models (`make core`) finds no operating point at
-slow_cold |A| = 3: gmin stepping, source stepping and the transient operating point all fail. At
-|A| = 2 it converges only with conv_out's input returned to its own slow_cold level (1.146 V), not
-to the tt level, and with hold resistors of 1e12 ohm on B and L it fails at |A| = 2 as well
-(`make core-dc`). The whole filter converges at these points (run A), so the search path of the core
-is narrow rather than absent. The cause is not found yet.
+The core between its port models (`make core`) finds no operating point at slow_cold |A| = 2 and 3:
+gmin stepping, source stepping and the transient operating point all fail. Earlier versions of the
+same bench converged at |A| = 2 (law error 1.92%) with conv_out's input returned to its own slow_cold
+level (1.146 V), but not with the tt level (1.131 V) nor with the return as a behavioural source,
+and no longer once the port models moved into an include file, which changes only the order of the
+elements. The whole filter converges at these points (run A), so the search path of the core is
+narrow rather than absent. The cause is not found yet.
 
 ## Kick at tt, |A| = 3 times out in its operating point
 
@@ -172,6 +173,14 @@ The real part of the admittance at B at the nominal f0, with L held, is 2.66, 4.
 its value at setting 0 for |A| = 1, 2 and 3 at tt, against 2, 3 and 4 within 3% (`make core-dc`).
 The figure holds the loss of C_B's lead resistor, which grows with the square of the frequency, as
 well as the Q slices' damping.
+
+## Compression and HD3 at |A| = 0
+
+A tone alone at -40 dBm is compressed by 1.55 dB at tt |A| = 0 (2.09 dB at slow_cold, 1.41 dB at
+fast_hot) with HD3 at -26.4 dBc (-24.6 and -27.6 dBc), against 1 dB and -30 dBc (`make
+level-sweep`). P1dB at |A| = 0 lies between -45 and -40 dBm. At |A| = 3 the budget holds at -40 dBm
+at every corner (at most 0.12 dB and -49.6 dBc), but at -25 dBm the tone gain falls by 38 dB and
+HD3 is -9.4 dBc, so the core leaves its linear state there.
 
 ## VCM1 is no AC ground at 1 MHz
 

@@ -142,3 +142,79 @@ Runs that gave no figure:
 
 - slow_cold acode = 3 (2026-12-23 15:55 UTC): Error: Transient op failed, timestep too small
 <!-- end rail -->
+
+<!-- run level -->
+## Tone level sweep
+
+A tone alone at f0 of the setting (from the AC peak of the same run), at the available power of
+the 50-ohm source, from `make level-sweep` (`signoff sim signoff/polagil.toml level --corner C
+--at acode=N --at level_dbm=P`, 20 periods after 150 ns, bins taken by scripts/tone_level.tcl) on
+the schematic, commit c0b985e, 2026-12-23 15:45 to 2026-12-23 16:11 UTC. The tone gain is RFOUT over the source EMF at f0; the
+compression is the AC gain at f0 over it, and HD3 is RFOUT's 3 f0 bin over its f0 bin. The budget
+is at most 1 dB of compression and -30 dBc at -40 dBm.
+
+| corner | \|A\| | level (dBm) | tone gain (dB) | compression (dB) | HD3 (dBc) |
+|---|---|---|---|---|---|
+| tt | 0 | -60 | -10.24 | -0.08 | -39.1 |
+| tt | 0 | -55 | -10.29 | -0.02 | -42.1 |
+| tt | 0 | -50 | -10.38 | 0.06 | -39.9 |
+| tt | 0 | -45 | -10.70 | 0.39 | -32.9 |
+| tt | 0 | -40 | -11.86 | 1.55 | -26.4 |
+| tt | 0 | -35 | -14.08 | 3.77 | -22.4 |
+| tt | 0 | -30 | -16.98 | 6.66 | -20.3 |
+| tt | 0 | -25 | -21.75 | 11.44 | -21.8 |
+| tt | 3 | -60 | -4.87 | -0.00 | -50.8 |
+| tt | 3 | -55 | -4.88 | 0.00 | -55.9 |
+| tt | 3 | -50 | -4.88 | 0.01 | -61.6 |
+| tt | 3 | -45 | -4.89 | 0.02 | -70.6 |
+| tt | 3 | -40 | -4.93 | 0.06 | -64.2 |
+| tt | 3 | -35 | -5.18 | 0.30 | -54.8 |
+| tt | 3 | -30 | -6.72 | 1.85 | -38.8 |
+| tt | 3 | -25 | -42.83 | 37.96 | -9.4 |
+| slow_cold | 0 | -40 | -12.63 | 2.09 | -24.6 |
+| slow_cold | 3 | -40 | -6.04 | 0.12 | -49.6 |
+| fast_hot | 0 | -40 | -11.52 | 1.41 | -27.6 |
+| fast_hot | 3 | -40 | -3.33 | 0.05 | -55.5 |
+<!-- end level -->
+
+<!-- run startup -->
+## Start-up at settings 1 and 2
+
+The startup bench (supplies and references ramped from zero, the channel stimulus at 2.8 us,
+rejection over 1 us from 3 us, RFOUT quiet before the stimulus and the tone gain within 3 dB of
+the AC gain) at settings 1 and 2, from `make startup-settings` (`signoff sim
+signoff/polagil.toml startup --corner C --at acode=1,2`) on the schematic, commit c0b985e,
+2026-12-23 16:03 to 2026-12-23 16:13 UTC. The row's limit is 15 dB.
+
+| corner | \|A\| | idle ratio | tone gain error (dB) | rejection (dB) |
+|---|---|---|---|---|
+| tt | 1 | 1.5e-05 | -0.34 | 27.3 |
+| tt | 2 | 1.5e-05 | -0.24 | 27.9 |
+<!-- end startup -->
+
+<!-- run core -->
+## Core tuning law
+
+The core alone, driven at B from a current source with conv_in's output admittance and loaded at
+OUT with conv_out's input (benches/core_ports.sp), its bias from polagil_bias, from `make core`
+(`signoff sim signoff/polagil_core.toml core --corner C`, settings 1 to 3) on the schematic,
+commit c0b985e, 2026-12-23 16:19 to 2026-12-23 16:20 UTC. f0 is the peak of OUT, Q has the sign of the resonance, and the law error
+is \|f0(\|A\|)/f0(0)/(1 + \|A\|) - 1\|, at most 6%.
+
+| corner | \|A\| | f0 (MHz) | f0(0) (MHz) | Q | law error (%) |
+|---|---|---|---|---|---|
+| tt | 1 | 411.9 | 205.6 | 4.08 | 0.18 |
+| tt | 2 | 623.4 | 205.6 | 3.86 | 1.07 |
+| tt | 3 | 841.8 | 205.6 | 4.03 | 2.36 |
+| slow_cold | 1 | 368.9 | 183.0 | 3.71 | 0.77 |
+| slow_cold | 2 | no value | no value | no value | no value |
+| slow_cold | 3 | no value | no value | no value | no value |
+| fast_hot | 1 | 459.1 | 230.4 | 4.74 | 0.39 |
+| fast_hot | 2 | 691.1 | 230.4 | 4.76 | 0.03 |
+| fast_hot | 3 | 925.3 | 230.4 | 5.38 | 0.39 |
+
+Runs that gave no figure:
+
+- slow_cold acode = 2 (2026-12-23 16:20 UTC): Error: Transient op failed, timestep too small
+- slow_cold acode = 3 (2026-12-23 16:20 UTC): Error: Transient op failed, timestep too small
+<!-- end core -->
