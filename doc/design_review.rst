@@ -133,22 +133,30 @@ Second cut
 ----------
 
 The second cut was built on the review of the first cut (F1 to F11, G1 to G5). What was run on it is
-run A of README.md and the design decks named in doc/failures.md.
+run A of README.md, the design decks named in doc/failures.md and the design-review runs of
+doc/runs.md.
 
 - F1, F11, G1: the loop's inversion is made once, in INT1's diode stack and npn mirror; INT2 and the
   feedback units drive B straight from their npn collectors. The unit's Y-to-Z phase at 800 MHz is
   -10.3 deg at tt (``make unit``). The tuning bench prints Q with its sign; run A gives Q from 3.44 to
-  5.37 at every setting and corner, all positive. A kick run at tt, |A| = 0 decays at -133 /us with a
-  pole Q of 4.8; kicks at the other settings and corners were not run.
+  5.37 at every setting and corner, all positive. Kicks at every setting and corner (``make
+  kick-table``, doc/runs.md) decay, with pole Q 3.4 to 5.4, except tt |A| = 3, whose operating
+  point did not finish in 10 minutes.
 - F2: every feedback unit is the INT2 cell with its own slice bias and its own 50 uA B source, and no
   enable switch sits in a mirror source. The tuning law is met at every corner (at most 3.57%, run A).
-  The DC run of each unit's bias and the L-to-B transconductance check were not run.
-- F3, F4: the Q slices damp with their npn outputs through a fold; the noise split by block was not
-  run. Noise is 14.5 to 17.0 nV/rtHz at |A| = 3 (run A), unmet.
+  The DC run (``make core-dc``, doc/runs.md) gives every enabled unit INT2's current (56.2 to
+  56.8 uA at tt), but each unit delivers -1.2 uA net into B, and the L-to-B transconductance is 0.9
+  to 4.2% under (1 + |A|)^2 with VCMH held, against 1%.
+- F3, F4: the Q slices damp with their npn outputs through a fold. The conductance at B grows 2.66,
+  4.73 and 7.14 times for |A| = 1, 2, 3 at tt, against 1 + |A| within 3% (``make core-dc``). Noise
+  is 14.5 to 17.0 nV/rtHz at |A| = 3 (run A), unmet; by block (``make noise-split``) INT1 gives
+  two thirds of it and the feedback units a quarter.
 - F5, G4: vce_stress and lv_stress are unmet; the worst devices are in conv_in (run A).
-- F6, G3: the level sweep was not run.
+- F6, G3: the level sweep (``make level-sweep``) meets the large-signal budget at |A| = 3 at
+  -40 dBm, and misses it at |A| = 0 (1.4 to 2.1 dB of compression, HD3 -24.6 to -27.6 dBc).
 - F7, F8, F9: no nodeset file is used; the operating point is found in every run of run A except the
-  ones listed in signoff/pending. The R10 injection run was not redone.
+  ones listed in signoff/pending. The R10 injection (``make rail-inject``) shows VCM1 at 463 ohm and
+  VCMH at 121 to 503 ohm at 1 MHz, and 2 to 9 ohm at f0; its effect on f0 and Q is not measured.
 - F10: every bench includes benches/fixture.sp, and the peak and edges come from benches/peak.ngs,
   sourced by the benches and their tests.
 - G2, G5: the power bench did not finish at tt, |A| = 3; the startup bench compares the tone gain
