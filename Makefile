@@ -10,7 +10,7 @@ JOBS ?= 2
 
 CELLS := $(patsubst cells/%.spice,%,$(wildcard cells/*.spice))
 
-.PHONY: netlists sim signoff test check channel unit core noise-split kick-table core-dc level-sweep rail-inject startup-settings
+.PHONY: netlists sim signoff test check channel unit core noise-split kick-table core-dc level-sweep rail-inject startup-settings ports
 .DELETE_ON_ERROR:
 
 # A netlist counts as empty when it holds no device line
@@ -49,6 +49,13 @@ CORE_LEAVES := $(patsubst %,cells/%.spice,polagil_conv_int polagil_conv_int1 pol
 build/polagil_core.spice: spice/polagil_core.sp spice/polagil_conv_fb.sp spice/polagil_conv_q.sp \
 		$(CORE_LEAVES) scripts/onefile.tcl
 	tclsh scripts/onefile.tcl $@ spice/polagil_core.sp $(CORE_LEAVES)
+
+# conv_in's output and conv_out's input seen from the core, for benches/core_ports.sp
+ports: netlists
+	rm -rf build/runs/ports
+	-signoff sim $(CONFIG) ports -j $(JOBS) --corner tt,slow_cold,fast_hot --at acode=0,1,2,3 \
+		--out build/runs/ports
+	tclsh scripts/runs.tcl ports
 
 # core tuning law at the three corners, settings 1 to 3
 core: netlists build/polagil_core.spice

@@ -1,7 +1,7 @@
 * Polagil core bench ports: conv_in's output at B and conv_out's input at OUT (node rfout)
 
-* conv_in seen from B, fitted at f0 of each setting by the ports bench
-* (signoff sim signoff/polagil.toml ports --corner tt --at acode=N, 2026-12-23 14:41 UTC, schematic).
+* conv_in seen from B, fitted at f0 of each setting by the ports bench (make ports, or
+* signoff sim signoff/polagil.toml ports --corner tt --at acode=N, 2026-12-23 14:41 UTC, schematic).
 * The corners move R by -38% to +16% (slow_cold and fast_hot at setting 3) and C by +-10%.
 * R returns to VCM1, where INT1 holds B, so it carries no DC. The source's DC is the net current
 * that the conveyor delivers into B.

@@ -200,3 +200,21 @@ is \\|f0(\\|A\\|)/f0(0)/(1 + \\|A\\|) - 1\\|, at most 6%.
 
 [table {corner {\|A\|} {f0 (MHz)} {f0(0) (MHz)} Q {law error (%)}} $rows][misses $runs law_error_pct]"
 }
+
+proc runs::section_ports {folder} {
+    set runs [order [collect $folder ports] acode]
+    set rows {}
+    foreach run $runs {
+        lappend rows [list [dict get $run corner] [at $run acode] [figure $run b_r_kohm %.4g] \
+            [figure $run b_c_ff %.3g] [figure $run b_current_ua %.2f] [figure $run out_r_ohm %.4g] \
+            [figure $run out_c_ff %.3g] [figure $run out_level_v %.4g]]
+    }
+    return "## Port blocks seen from the core
+
+conv_in's output at B, held at VCM1, and conv_out's input, each fitted as a resistor in parallel
+with a capacitor at the setting's nominal f0, with conv_in's net DC current into B and conv_out's
+input level. These are the port models of benches/core_ports.sp. From `make ports` (`signoff sim
+signoff/polagil.toml ports --corner C --at acode=N`) on the schematic, [design], [times $runs].
+
+[table {corner {\|A\|} {conv_in R (kohm)} {conv_in C (fF)} {conv_in DC into B (uA)} {conv_out R (ohm)} {conv_out C (fF)} {conv_out input (V)}} $rows][misses $runs b_r_kohm]"
+}
