@@ -2,9 +2,9 @@
 
 These are the runs that the design review asks for beyond the sign-off rows, each made by a make
 target that writes its own section here through scripts/runs.tcl. Every figure comes from the
-schematic (the SPICE leaves with estimated wire loads) and names the design commit and the times at
-which its runs ended. A run that gave no figure is listed under its table. The targets are re-run on each new
-cut of the circuit, and the sections are rewritten in place.
+schematic (the SPICE leaves with estimated wire loads), and each section names the design commit
+and the times at which its runs ended. A run that gave no figure is listed under its table. The
+targets are re-run on each new cut of the circuit, and the sections are rewritten in place.
 
 <!-- run noise -->
 ## Noise by block at \|A\| = 3
