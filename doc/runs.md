@@ -218,3 +218,27 @@ Runs that gave no figure:
 - slow_cold acode = 2 (2026-12-23 16:20 UTC): Error: Transient op failed, timestep too small
 - slow_cold acode = 3 (2026-12-23 16:20 UTC): Error: Transient op failed, timestep too small
 <!-- end core -->
+
+<!-- run ports -->
+## Port blocks seen from the core
+
+conv_in's output at B, held at VCM1, and conv_out's input, each fitted as a resistor in parallel
+with a capacitor at the setting's nominal f0, with conv_in's net DC current into B and conv_out's
+input level. These are the port models of benches/core_ports.sp. From `make ports` (`signoff sim
+signoff/polagil.toml ports --corner C --at acode=N`) on the schematic, commit 83ffbe8, 2026-12-23 16:50 to 2026-12-23 16:50 UTC.
+
+| corner | \|A\| | conv_in R (kohm) | conv_in C (fF) | conv_in DC into B (uA) | conv_out R (ohm) | conv_out C (fF) | conv_out input (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 2388 | 50.1 | 0.28 | 368.2 | 47.4 | 1.131 |
+| tt | 1 | 1400 | 51.2 | 0.57 | 369 | 46.8 | 1.131 |
+| tt | 2 | 718.6 | 52.5 | 0.86 | 370.3 | 47.1 | 1.131 |
+| tt | 3 | 349 | 53.7 | 1.14 | 372 | 47.7 | 1.131 |
+| slow_cold | 0 | 2492 | 53.8 | 0.12 | 383 | 47.7 | 1.145 |
+| slow_cold | 1 | 1029 | 55.4 | 0.25 | 384 | 47.7 | 1.145 |
+| slow_cold | 2 | 444.7 | 57.1 | 0.38 | 385.6 | 48.2 | 1.145 |
+| slow_cold | 3 | 216 | 58.8 | 0.50 | 387.7 | 49 | 1.145 |
+| fast_hot | 0 | 1826 | 47.1 | 0.35 | 353.5 | 46.4 | 1.093 |
+| fast_hot | 1 | 957.1 | 48.1 | 0.70 | 354.1 | 45.9 | 1.093 |
+| fast_hot | 2 | 560 | 49.4 | 1.05 | 355.1 | 46.2 | 1.093 |
+| fast_hot | 3 | 299 | 50.6 | 1.40 | 356.5 | 46.7 | 1.093 |
+<!-- end ports -->
