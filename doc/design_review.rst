@@ -160,4 +160,6 @@ doc/runs.md.
 - F10: every bench includes benches/fixture.sp, and the peak and edges come from benches/peak.ngs,
   sourced by the benches and their tests.
 - G2, G5: the power bench did not finish at tt, |A| = 3; the startup bench compares the tone gain
-  with the AC gain, and startup is met at five of six runs (run A).
+  with the AC gain, and startup is met at five of six runs (run A). At settings 1 and 2 (``make
+  startup-settings``) it gives 25.4 to 30.0 dB at the three corners, with RFOUT quiet before the
+  stimulus.

@@ -183,15 +183,18 @@ is at most 1 dB of compression and -30 dBc at -40 dBm.
 The startup bench (supplies and references ramped from zero, the channel stimulus at 2.8 us,
 rejection over 1 us from 3 us, RFOUT quiet before the stimulus and the tone gain within 3 dB of
 the AC gain) at settings 1 and 2, from `make startup-settings` (`signoff sim
-signoff/polagil.toml startup --corner C --at acode=1,2`) on the schematic, commit c0b985e,
-2026-12-23 16:03 to 2026-12-23 16:13 UTC. The row's limit is 15 dB.
+signoff/polagil.toml startup --corner C --at acode=1,2`) on the schematic, commit fc6e36a,
+2026-12-23 16:27 to 2026-12-23 16:52 UTC. The row's limit is 15 dB.
 
 | corner | \|A\| | idle ratio | tone gain error (dB) | rejection (dB) |
 |---|---|---|---|---|
 | tt | 1 | 1.5e-05 | -0.34 | 27.3 |
 | tt | 2 | 1.5e-05 | -0.24 | 27.9 |
+| slow_cold | 1 | 0.0012 | -0.48 | 25.4 |
+| slow_cold | 2 | 0.0011 | -0.29 | 26.6 |
+| fast_hot | 1 | 1.4e-06 | -0.34 | 28.7 |
+| fast_hot | 2 | 8.9e-07 | -0.24 | 30.0 |
 <!-- end startup -->
-
 <!-- run core -->
 ## Core tuning law
 
