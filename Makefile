@@ -6,10 +6,11 @@ export PDK_ROOT
 CONFIG := signoff/polagil.toml
 BENCH ?= channel
 CORNER ?= tt
+JOBS ?= 2
 
 CELLS := $(patsubst cells/%.spice,%,$(wildcard cells/*.spice))
 
-.PHONY: netlists sim signoff test check channel unit
+.PHONY: netlists sim signoff test check channel unit core noise-split kick-table core-dc level-sweep rail-inject startup-settings ports
 .DELETE_ON_ERROR:
 
 # A netlist counts as empty when it holds no device line
@@ -26,7 +27,7 @@ sim: netlists
 channel: netlists
 	signoff sim $(CONFIG) channel --corner tt
 
-signoff: netlists
+signoff: netlists build/polagil_core.spice
 	tclsh scripts/signoff_all.tcl
 
 test:
@@ -39,3 +40,82 @@ unit: netlists
 	for corner in tt slow_cold fast_hot; do \
 		signoff sim $(CONFIG) unit --corner $$corner --out build/unit/unit_$$corner; \
 	done
+
+# The core's analog configuration takes one schematic file, so the core's SPICE hierarchy and its
+# leaf cells are written into build/polagil_core.spice.
+CORE_LEAVES := $(patsubst %,cells/%.spice,polagil_conv_int polagil_conv_int1 polagil_slice_bias \
+	polagil_conv_qslice polagil_conv_fold polagil_conv_ofold)
+
+build/polagil_core.spice: spice/polagil_core.sp spice/polagil_conv_fb.sp spice/polagil_conv_q.sp \
+		$(CORE_LEAVES) scripts/onefile.tcl
+	tclsh scripts/onefile.tcl $@ spice/polagil_core.sp $(CORE_LEAVES)
+
+# conv_in's output and conv_out's input seen from the core, for benches/core_ports.sp
+ports: netlists
+	rm -rf build/runs/ports
+	-signoff sim $(CONFIG) ports -j $(JOBS) --corner tt,slow_cold,fast_hot --at acode=0,1,2,3 \
+		--out build/runs/ports
+	tclsh scripts/runs.tcl ports
+
+# core tuning law at the three corners, settings 1 to 3
+core: netlists build/polagil_core.spice
+	rm -rf build/runs/core
+	-for corner in tt slow_cold fast_hot; do \
+		signoff sim signoff/polagil_core.toml core --corner $$corner --out build/runs/core/$$corner; \
+	done
+	tclsh scripts/runs.tcl core
+
+# Design-review runs: each writes its record into doc/runs.md. A failed run does not stop the
+# target, so that the record lists it, and scripts/runs.tcl then exits non-zero.
+
+# input noise at setting 3 by block, tt and fast_hot
+noise-split: netlists
+	rm -rf build/runs/noise
+	-for corner in tt fast_hot; do \
+		signoff sim $(CONFIG) noise_split --corner $$corner --at acode=3 --out build/runs/noise/$$corner; \
+	done
+	tclsh scripts/runs.tcl noise
+
+# kick at every setting and corner: decay or growth rate and signed pole Q
+kick-table: netlists
+	rm -rf build/runs/kick
+	-for corner in tt slow_cold fast_hot; do for setting in 0 1 2 3; do \
+		signoff sim $(CONFIG) kick --corner $$corner --at acode=$$setting \
+			--out build/runs/kick/$${corner}_$$setting; \
+	done; done
+	tclsh scripts/runs.tcl kick
+
+# core alone at settings 1 to 3 and three corners: unit currents, DC balance of B and L, the L-to-B
+# transconductance and the conductance at B, each against setting 0
+core-dc: netlists
+	rm -rf build/runs/core_dc
+	-for corner in tt slow_cold fast_hot; do for setting in 1 2 3; do \
+		signoff sim $(CONFIG) core_dc --corner $$corner --at acode=$$setting \
+			--out build/runs/core_dc/$${corner}_$$setting; \
+	done; done
+	-tclsh scripts/runs.tcl core_dc
+	tclsh scripts/runs.tcl damping build/runs/core_dc
+
+# tone alone from -60 to -25 dBm at settings 0 and 3 (tt), and at -40 dBm at the extreme corners
+level-sweep: netlists
+	rm -rf build/runs/level
+	-signoff sim $(CONFIG) level -j $(JOBS) --corner tt --at acode=0,3 \
+		--at level_dbm=-60,-55,-50,-45,-40,-35,-30,-25 --out build/runs/level/tt
+	-signoff sim $(CONFIG) level -j $(JOBS) --corner slow_cold,fast_hot --at acode=0,3 --at level_dbm=-40 \
+		--out build/runs/level/corners
+	tclsh scripts/runs.tcl level
+
+# 1 mA at 1 MHz and at f0 into VCM1, VCMH and VGL in turn, settings 0 and 3, three corners
+rail-inject: netlists
+	rm -rf build/runs/rail
+	-signoff sim $(CONFIG) rail_inject -j $(JOBS) --corner tt,slow_cold,fast_hot --at acode=0,3 \
+		--out build/runs/rail
+	tclsh scripts/runs.tcl rail
+
+# startup at settings 1 and 2; STARTUP_CORNERS narrows the corners
+STARTUP_CORNERS ?= tt,slow_cold,fast_hot
+startup-settings: netlists
+	rm -rf build/runs/startup
+	-signoff sim $(CONFIG) startup -j $(JOBS) --corner $(STARTUP_CORNERS) --at acode=1,2 \
+		--out build/runs/startup
+	tclsh scripts/runs.tcl startup

@@ -168,3 +168,69 @@ attempt: 0.5 kohm emitter resistors in QD2 and QM (0.1 V at 200 uA). Noise at fa
 from 16.86 to 14.49 nV/rtHz (`signoff sim` on a scratch copy of the cells), but the operating point
 at tt |A| = 3 no longer converged within 19 minutes, so the change was not taken. The row stays
 open at 15.7 nV/rtHz at tt and 16.9 at fast_hot.
+
+# Design-review runs on the second cut
+
+The entries below come from the make targets of doc/runs.md, run on 2026-12-23 on the schematic of
+cells/ and spice/ as they stand at commit c31403c (the commit and time of each run are in
+doc/runs.md). None is fixed yet.
+
+## The core alone has no operating point at slow_cold, |A| = 3
+
+The core between its port models (`make core`) finds no operating point at slow_cold |A| = 2 and 3:
+gmin stepping, source stepping and the transient operating point all fail. Earlier versions of the
+same bench converged at |A| = 2 (law error 1.92%) with conv_out's input returned to its own slow_cold
+level (1.146 V), but not with the tt level (1.131 V) nor with the return as a behavioural source,
+and no longer once the port models moved into an include file, which changes only the order of the
+elements. The whole filter converges at these points (run A), so the search path of the core is
+narrow rather than absent. The cause is not found yet.
+
+## Kick at tt, |A| = 3 times out in its operating point
+
+The kick bench at tt |A| = 3 falls back to the transient operating point and does not finish in
+10 minutes (`make kick-table`), like the step bench at the same point in run A. The other
+eleven kicks decay, with pole Q 3.4 to 5.4.
+
+## INT1 sets the input noise
+
+At |A| = 3 the input noise is 15.8 nV/rtHz at tt and 17.0 at fast_hot against 12 (`make
+noise-split`). INT1 alone gives 12.8 and 13.6 nV/rtHz (66% and 64% of the power) and the feedback
+units 7.7 and 8.6 (24% and 26%); every other block is under 3.5. INT1's noise reaches B multiplied by
+1 + |A|, so the fix is INT1's own noise line of the budget (more units in parallel with C_L scaled,
+or more current), not the output chain.
+
+## Feedback units still deliver DC into B
+
+Every enabled feedback unit delivers -1.2 uA net DC into B at tt (-9.1 uA at |A| = 3, -15.6 uA at
+fast_hot), which the Q slices and INT1's input take up (`make core-dc`). The units now run at the
+same current as INT2 (56.2 to 56.8 uA at tt), but their B sources (55.6 uA) do not match their own
+npn current, so the offset is not nulled.
+
+## L-to-B transconductance under (1 + |A|)^2
+
+With VCMH held at its level, the L-to-B transconductance at 1 MHz over setting 0 is 2.0%, 2.7% and
+3.1% under (1 + |A|)^2 at tt and up to 4.2% under at fast_hot, against 1% (`make core-dc`). With
+VCMH as built it is 37% to 60% under, because at 1 MHz the rail is not an AC ground: it shows 121 to
+503 ohm to an injected current (`make rail-inject`), and the X currents of up to 16 units flow
+through it.
+
+## Conductance at B grows faster than 1 + |A|
+
+The real part of the admittance at B at the nominal f0, with L held, is 2.66, 4.73 and 7.14 times
+its value at setting 0 for |A| = 1, 2 and 3 at tt, against 2, 3 and 4 within 3% (`make core-dc`).
+The figure holds the loss of C_B's lead resistor, which grows with the square of the frequency, as
+well as the Q slices' damping.
+
+## Compression and HD3 at |A| = 0
+
+A tone alone at -40 dBm is compressed by 1.55 dB at tt |A| = 0 (2.09 dB at slow_cold, 1.41 dB at
+fast_hot) with HD3 at -26.4 dBc (-24.6 and -27.6 dBc), against 1 dB and -30 dBc (`make
+level-sweep`). P1dB at |A| = 0 lies between -45 and -40 dBm. At |A| = 3 the budget holds at -40 dBm
+at every corner (at most 0.12 dB and -49.6 dBc), but at -25 dBm the tone gain falls by 38 dB and
+HD3 is -9.4 dBc, so the core leaves its linear state there.
+
+## VCM1 is no AC ground at 1 MHz
+
+1 mA into VCM1 at 1 MHz moves it by 463 mV at tt (449 to 489 mV over the corners), and B follows
+it within 1% (`make rail-inject`). At f0 the decoupling holds it to 2 to 9 mV. How far this moves f0
+and Q, which the plan's target names, is not measured by this run.
