@@ -164,9 +164,10 @@ DC is the difference of two copies of a 520 uA class-AB current.
 The noise split (doc/runs.md) puts 66% of the output noise at |A| = 3 in INT1 and 24% in the
 feedback units, both because noise at L reaches B through the whole feedback weight. In INT1 the
 largest parts are the npn mirror onto L (QD2 and QM), the Y follower and its current source. First
-attempt: 0.5 kohm emitter resistors in QD2 and QM (0.1 V at 200 uA). Noise at fast_hot |A| = 3 fell
-from 16.86 to 14.49 nV/rtHz (`signoff sim` on a scratch copy of the cells), but the operating point
-at tt |A| = 3 no longer converged within 19 minutes, so the change was not taken. The row stays
+attempt: 0.5 kohm emitter resistors in QD2 and QM (0.1 V at 200 uA). Noise at |A| = 3 fell from
+16.86 to 14.49 nV/rtHz at fast_hot and to 11.76 at slow_cold (`signoff sim` of the noise bench on a
+scratch copy of the cells), but at tt |A| = 3 the operating point fell back to the transient search,
+which had not finished after 13 minutes, so the change was not taken. The row stays
 open at 15.7 nV/rtHz at tt and 16.9 at fast_hot.
 
 # Design-review runs on the second cut
