@@ -22,3 +22,8 @@ xbias iptat iq vcm1 vcmh vgl vref_in ib_in ib_out ib_i1 ib_s0 ib_s1 ib_s2 ib_s3
 
 * as in the filter's fixture, for the operating point at settings 1 to 3
 .options rshunt=1e12 gmin=1e-10
+
+* operating point fallback, as in benches/fixture.sp
+.control
+optran 1 1 1 10n 10u 10u
+.endc
