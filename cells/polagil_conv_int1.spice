@@ -32,10 +32,4 @@ XMSL LS PB VDD VDD sg13_hv_pmos w=64u l=1u ng=8 m=1 as=12.2p ad=12.2p ps=75.1u p
 * The cascode's gate sits one threshold under VCMH, so it starves the source once L rises
 * about 0.15 V over VCMH. Without it a power-up can rest with L near VDD and every unit saturated.
 XMCL Z VGL LS LS sg13_hv_pmos w=32u l=0.45u ng=4 m=1 as=6.8p ad=6.8p ps=41.7u pd=41.7u
-
-* wire loads
-XCW1 E2 VSS cparasitic c=10f
-XCW2 D VSS cparasitic c=10f
-XCW3 D3 VSS cparasitic c=8f
-XCWZ Z VSS cparasitic c=8f
 .ends polagil_conv_int1

@@ -11,7 +11,4 @@ XQ3B ZO E2 X VSS npn13G2 Nx=1 selft=0
 * X is shared by the slices and held at AC ground by a capacitor. Each slice sinks twice
 * its reference there, so each npn carries the reference exactly, whatever the other slices do.
 XMS X NB VSS VSS sg13_hv_nmos w=16u l=1u ng=2 m=1 as=4.08p ad=4.08p ps=25u pd=25u
-
-* wire loads
-XCW2 E2 VSS cparasitic c=8f
 .ends polagil_conv_qslice

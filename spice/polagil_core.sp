@@ -24,8 +24,57 @@ XQ B B OUT VCM1 IB_Q0 IB_Q1 IB_Q2 IB_Q3 EN0 EN1 EN2 VDD VSS polagil_conv_q
 
 * integrating capacitors with their lead resistors
 * The series rppd puts a zero near 2 GHz that cancels the conveyors' lag at every setting.
-XCB B NCB cap_cmim w=44.2u l=44.2u m=1
+* C_B and C_L as equal MIM units of one common-centroid array, 37 and 12 of them
+* 7.23 um units give 2.944 pF and 0.955 pF, within 0.3% of the single plates they replace.
+XCB1 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB2 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB3 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB4 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB5 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB6 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB7 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB8 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB9 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB10 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB11 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB12 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB13 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB14 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB15 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB16 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB17 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB18 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB19 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB20 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB21 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB22 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB23 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB24 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB25 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB26 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB27 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB28 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB29 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB30 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB31 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB32 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB33 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB34 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB35 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB36 B NCB cap_cmim w=7.23u l=7.23u m=1
+XCB37 B NCB cap_cmim w=7.23u l=7.23u m=1
 XRB NCB VCM1 VSS rppd w=14u l=1.1u m=1 b=0
-XCL L NCL cap_cmim w=25.2u l=25.2u m=1
+XCL1 L NCL cap_cmim w=7.23u l=7.23u m=1
+XCL2 L NCL cap_cmim w=7.23u l=7.23u m=1
+XCL3 L NCL cap_cmim w=7.23u l=7.23u m=1
+XCL4 L NCL cap_cmim w=7.23u l=7.23u m=1
+XCL5 L NCL cap_cmim w=7.23u l=7.23u m=1
+XCL6 L NCL cap_cmim w=7.23u l=7.23u m=1
+XCL7 L NCL cap_cmim w=7.23u l=7.23u m=1
+XCL8 L NCL cap_cmim w=7.23u l=7.23u m=1
+XCL9 L NCL cap_cmim w=7.23u l=7.23u m=1
+XCL10 L NCL cap_cmim w=7.23u l=7.23u m=1
+XCL11 L NCL cap_cmim w=7.23u l=7.23u m=1
+XCL12 L NCL cap_cmim w=7.23u l=7.23u m=1
 XRL NCL VCMH VSS rppd w=4u l=1.1u m=1 b=0
 .ends polagil_core
