@@ -183,8 +183,10 @@ proc mim {name side top bottom dir x0 y0} {
     via via5 $xc $yt 1.0 1.0
     via via4 $xc $yt 0.5 0.5
     rect metal4 [expr {$xc - 0.25}] [expr {$yt - 0.25}] [expr {$xc + 0.25}] [expr {$yt + 0.25}]
+    # Via4 keeps 0.81 um from the MIM (MIM.i), so the bottom plate drops from a Metal5 tab.
     set xb [expr {$xc + 1.6}]
-    set yb [expr {$edge + $sign * 0.3}]
+    set yb [expr {$edge + $sign * 1.3}]
+    rect metal5 [expr {$xb - 0.3}] [expr {min($edge, $yb + 0.3 * $sign)}] [expr {$xb + 0.3}] [expr {max($edge, $yb + 0.3 * $sign)}]
     via via4 $xb $yb 0.3 0.3
     rect metal4 [expr {$xb - 0.33}] [expr {$yb - 0.15}] [expr {$xb + 0.33}] [expr {$yb + 0.15}]
     set bb [list [lindex $bb 0] [expr {min([lindex $bb 1], $yend)}] [lindex $bb 2] [expr {max([lindex $bb 3], $yend)}]]
@@ -201,8 +203,6 @@ proc row_start {dir {mim 0}} {
     set ::row_mim $mim
 }
 
-proc row_y {} {return $::row_base}
-
 proc add {proc_name args} {
     set result [$proc_name {*}$args $::row_x $::row_base]
     lassign $result bb pins
@@ -212,7 +212,7 @@ proc add {proc_name args} {
     return $bb
 }
 
-proc skip {dx} {set ::row_x [expr {$::row_x + $dx}]}
+proc at {x} {set ::row_x $x}
 
 # Close a row: tracks in its channel, one per net, and stubs from every pin to its track.
 proc row_end {} {
@@ -260,32 +260,49 @@ proc row_end {} {
         lappend ::mim_rows [list $low $high]
     }
     lappend ::rows [list $low $high [expr {min($first, $last)}] [expr {max($first, $last)}]]
+    set ::row_base [expr {max($high, $first, $last) + 1.5}]
     return [list $low $high $first $last]
 }
 
-# Spines: every net with tracks in more than one channel gets one Metal5 line right of
-# everything, at its own x, that no Metal5 plate of a MIM row crosses.
-proc spines {x_start} {
-    set x $x_start
+# Spines: every net with tracks in more than one channel, and every port, gets a vertical
+# Metal5 line near its pins at an x of its own. No spine crosses a MIM row, because those
+# rows lie at the bottom and the top with their channels inside.
+proc spine_free {x y1 y2} {
+    foreach s $::spines {
+        lassign $s sx sy1 sy2
+        if {abs($sx - $x) < $::spine_pitch && $sy1 < $y2 + 1.0 && $sy2 > $y1 - 1.0} {return 0}
+    }
+    return 1
+}
+
+proc spines {} {
     dict for {net list} $::tracks {
         if {[llength $list] < 2 && $net ni $::ports} continue
         set ys [lmap t $list {lindex $t 0}]
         set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [tcl::mathfunc::max {*}$ys]
+        set sum 0
+        foreach t $list {set sum [expr {$sum + ([lindex $t 1] + [lindex $t 2]) / 2.0}]}
+        set centre [expr {round($sum / [llength $list] / $::spine_pitch) * $::spine_pitch}]
+        for {set k 0} {1} {incr k} {
+            set x [expr {$centre + (($k % 2) ? -1 : 1) * (($k + 1) / 2) * $::spine_pitch}]
+            if {[spine_free $x $y1 $y2]} break
+        }
+        lappend ::spines [list $x $y1 $y2]
         foreach t $list {
             lassign $t yt x1 x2
-            rect metal4 $x1 [expr {$yt - 0.15}] [expr {$x + 0.36}] [expr {$yt + 0.15}]
+            rect metal4 [expr {min($x1, $x - 0.36)}] [expr {$yt - 0.15}] [expr {max($x2, $x + 0.36)}] [expr {$yt + 0.15}]
             via via4 $x $yt
         }
         rect metal5 [expr {$x - 0.2}] [expr {$y1 - 0.3}] [expr {$x + 0.2}] [expr {$y2 + 0.3}]
         dict set ::spine_of $net [list $x $y1 $y2]
-        set x [expr {$x + $::spine_pitch}]
     }
     # tracks of nets on one channel only
     dict for {net list} $::tracks {
         if {[dict exists $::spine_of $net]} continue
         foreach t $list {
             lassign $t yt x1 x2
+            if {$x2 - $x1 < 0.8} {set x2 [expr {$x1 + 0.8}]}
             rect metal4 $x1 [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
         }
     }
@@ -309,6 +326,93 @@ proc label_ports {} {
     }
 }
 
+# C_B and C_L: 37 and 12 units of 7.23 um in a 7 x 7 common-centroid block, with a ring
+# of dummies whose plates are both on VSS. Under each unit row run TopMetal2 buses for the
+# top plates (B, L) and Metal4 buses for the bottom plates (NCB, NCL, VSS); collectors on
+# the left bring them to pins under the array. Pins face down.
+set cap_l_places {{3 2} {-3 -2} {3 -2} {-3 2} {1 3} {-1 -3} {-1 3} {1 -3} {2 0} {-2 0} {0 1} {0 -1}}
+
+proc cap_array {name x0 y0} {
+    set pitch_x 10.0
+    set pitch_y 17.0
+    set ox [expr {$x0 + 11.5}]
+    set oy [expr {$y0 + 10.0}]
+    set top_buses {L 2.4 B 6.4}
+    set bottom_buses {NCL 2.0 NCB 3.0 VSS 4.0}
+    set top_x {L -8.0 B -4.0}
+    set bottom_x {NCL -1.6 NCB -2.6 VSS -10.6}
+    set right [expr {$ox + 8 * $pitch_x + 7.83}]
+    set count_b 0
+    set count_l 0
+    for {set j 0} {$j < 9} {incr j} {
+        set yb [expr {$oy + $j * $pitch_y}]
+        foreach {net depth} $top_buses {
+            set yc [expr {$yb - $depth}]
+            set xl [expr {$ox + [dict get $top_x $net] - 1.5}]
+            rect metal7 $xl [expr {$yc - 1.0}] $right [expr {$yc + 1.0}]
+            via via6 [expr {$ox + [dict get $top_x $net]}] $yc 1.9 1.9
+        }
+        foreach {net depth} $bottom_buses {
+            set yc [expr {$yb - $depth}]
+            set xl [expr {$ox + [dict get $bottom_x $net] - 0.3}]
+            rect metal4 $xl [expr {$yc - 0.2}] $right [expr {$yc + 0.2}]
+            via via4 [expr {$ox + [dict get $bottom_x $net]}] $yc 0.3 0.3
+        }
+        for {set i 0} {$i < 9} {incr i} {
+            set x [expr {$ox + $i * $pitch_x}]
+            place cmim_7p23 ${name}_${i}_$j $x $yb
+            set dx [expr {$i - 4}]
+            set dy [expr {$j - 4}]
+            if {$i == 0 || $j == 0 || $i == 8 || $j == 8} {
+                set kind dummy
+            } elseif {[lsearch -exact $::cap_l_places [list $dx $dy]] >= 0} {
+                set kind L
+                incr count_l
+            } else {
+                set kind B
+                incr count_b
+            }
+            set xt [expr {$x + 3.615}]
+            if {$kind eq "dummy"} {
+                rect metal6 [expr {$xt - 1.0}] [expr {$yb - 2.2}] [expr {$xt + 1.0}] [expr {$yb + 1.0}]
+                rect metal5 [expr {$x + 2.6}] [expr {$yb - 4.3}] [expr {$x + 6.6}] [expr {$yb - 0.5}]
+                via via5 $xt [expr {$yb - 1.5}] 1.0 1.0
+                via via4 [expr {$x + 6.2}] [expr {$yb - 4.0}] 0.3 0.3
+            } else {
+                set depth [dict get $top_buses $kind]
+                rect metal6 [expr {$xt - 1.0}] [expr {$yb - $depth - 1.0}] [expr {$xt + 1.0}] [expr {$yb + 1.0}]
+                via via6 $xt [expr {$yb - $depth}] 1.9 1.9
+                set depth [dict get $bottom_buses NC$kind]
+                rect metal5 [expr {$x + 5.8}] [expr {$yb - $depth - 0.3}] [expr {$x + 6.6}] [expr {$yb - 0.5}]
+                via via4 [expr {$x + 6.2}] [expr {$yb - $depth}] 0.3 0.3
+            }
+        }
+    }
+    if {$count_b != 37 || $count_l != 12} {error "cap array holds $count_b and $count_l units"}
+
+    # collectors and pins
+    set ypin [expr {$oy - 10.0 + 0.5}]
+    set ytop [expr {$oy + 8 * $pitch_y - 1.4}]
+    set pins {}
+    foreach {net dx} $top_x {
+        set x [expr {$ox + $dx}]
+        rect metal6 [expr {$x - 1.0}] [expr {$ypin - 1.0}] [expr {$x + 1.0}] $ytop
+        rect metal5 [expr {$x - 0.5}] [expr {$ypin - 0.5}] [expr {$x + 0.5}] [expr {$ypin + 0.5}]
+        via via5 $x $ypin 1.0 1.0
+        via via4 $x $ypin 0.5 0.5
+        rect metal4 [expr {$x - 0.25}] [expr {$ypin - 0.25}] [expr {$x + 0.25}] [expr {$ypin + 0.25}]
+        lappend pins [list $net $x $ypin m4]
+    }
+    foreach {net dx} $bottom_x {
+        set x [expr {$ox + $dx}]
+        rect metal5 [expr {$x - 0.3}] [expr {$ypin - 0.3}] [expr {$x + 0.3}] [expr {$ytop - 0.1}]
+        via via4 $x $ypin 0.3 0.3
+        rect metal4 [expr {$x - 0.33}] [expr {$ypin - 0.15}] [expr {$x + 0.33}] [expr {$ypin + 0.15}]
+        lappend pins [list [dict get {NCL NCL NCB NCB VSS VSS} $net] $x $ypin m4]
+    }
+    return [list [list $x0 [expr {$ypin - 1.0}] $right [expr {$oy + 8 * $pitch_y + 7.83}]] $pins]
+}
+
 set spine_of [dict create]
 
 # unit conveyor alone, the first cell drawn and checked
@@ -321,7 +425,140 @@ proc draw_polagil_conv_int {} {
     add npn q3 1 Z E2 X
     add tap t1 VSS
     lassign [row_end] low high first last
-    spines [expr {$::row_x + 2}]
+    spines
+}
+
+# slice bias: diode, PMOS line and enable, as in polagil_slice_bias; its resistors and
+# capacitor go in the rows of their kind
+proc slice_bias_mos {tag nb en} {
+    add mos ${tag}_md sg13_hv_nmos 8 1 1 $nb $nb VSS VSS
+    add mos ${tag}_mn sg13_hv_nmos 8 1 1 ${tag}_PD $nb VSS VSS
+    add mos ${tag}_mp sg13_hv_pmos 8 1 1 ${tag}_PD ${tag}_PD VDD VDD
+    add mos ${tag}_mi sg13_hv_nmos 2 0.45 1 ${tag}_ENB $en VSS VSS
+    add mos ${tag}_msh sg13_hv_nmos 4 0.45 1 $nb ${tag}_ENB VSS VSS
+}
+
+proc draw_polagil_core {} {
+    set ::ports {B L OUT VCM1 VCMH VGL IB_I1 IB_S0 IB_S1 IB_S2 IB_S3 IB_Q0 IB_Q1 IB_Q2 IB_Q3
+        EN0 EN1 EN2 VDD VSS}
+    # slice biases: tag, reference, enable, PB line
+    set biases {
+        sb0 IB_S0 VDD PB0 sb1 IB_S1 EN0 PB1 sb2 IB_S2 EN1 PB2 sb3 IB_S3 EN2 PB3
+        qb0 IB_Q0 VDD QPB0 qb1 IB_Q1 EN0 QPB1 qb2 IB_Q2 EN1 QPB2 qb3 IB_Q3 EN2 QPB3
+    }
+    set ::row_base 0
+
+    # bottom MIM row: the Q conveyor's X capacitor and its slices' filters
+    row_start up 1
+    for {set k 1} {$k <= 4} {incr k} {
+        add mim xcx$k 57.5 XQ VCM1 up
+    }
+    foreach {tag nb en pb} [lrange $biases 16 end] {
+        add mim ${tag}_cf 40 VDD $pb up
+    }
+    row_end
+
+    # long resistors, turned along x: enable pull-ups and bias filters
+    foreach {tag nb en pb} $biases {
+        row_start up
+        add res ${tag}_ru rhigh_w0p5_l200 1 200 VDD ${tag}_ENB
+        add res ${tag}_rf rppd_w0p5_l78 1 78 ${tag}_PD $pb
+        row_end
+    }
+    row_start up
+    add res i1_rf rppd_w0p5_l78 1 78 I1_PD I1_PB
+    add res i1_rs rppd_w0p5_l5p5 1 5.5 I1_D2 I1_D3
+    add res rb rppd_w14_l1p1 0 1.1 NCB VCM1
+    add res rl rppd_w4_l1p1 0 1.1 NCL VCMH
+    add tap rt VSS
+    row_end
+
+    # slice bias MOS
+    row_start up
+    foreach {tag nb en pb} $biases {
+        slice_bias_mos $tag $nb $en
+    }
+    row_end
+
+    # Unit conveyors of INT2 and the feedback slices, one column each. Slice k's weighted
+    # units sit in pairs about its unity unit, so Z1 and ZW share a centroid; INT2 sits between.
+    set columns {1W 2W 2W 3W 3W 3W 1U 3U 2U 3W 3W 3W 1W 0U 2W 2W}
+    set pitch 11.0
+    set unit_rows {
+        {mos m2 sg13_hv_pmos 8 0.45 4 VSS L E2 E2}
+        {mos mp2 sg13_hv_pmos 8 1 4 E2 PB VDD VDD}
+        {npn q3 1 Z E2 VCMH}
+        {mos mb sg13_hv_pmos 8 1 2 Z PB VDD VDD}
+    }
+    foreach device $unit_rows {
+        row_start up
+        set column 0
+        foreach unit $columns {
+            set slice [string index $unit 0]
+            set map [list E2 U${column}_E2 PB PB$slice Z B]
+            at [expr {$column * $pitch}]
+            set args [string map $map [lrange $device 2 end]]
+            add [lindex $device 0] u${column}_[lindex $device 1] {*}$args
+            incr column
+        }
+        if {[lindex $device 0] eq "npn"} {
+            at [expr {$column * $pitch}]
+            add npn qcl 1 L L VCMH
+            add tap ut VSS
+        }
+        row_end
+    }
+
+    # INT1 and the Q slices' MOS
+    row_start up
+    add mos i1_md sg13_hv_nmos 8 1 1 IB_I1 IB_I1 VSS VSS
+    add mos i1_mn sg13_hv_nmos 8 1 1 I1_PD IB_I1 VSS VSS
+    add mos i1_mp sg13_hv_pmos 8 1 1 I1_PD I1_PD VDD VDD
+    add mos i1_m2 sg13_hv_pmos 8 0.45 12 VSS B I1_E2 I1_E2
+    add mos i1_mp2 sg13_hv_pmos 8 1 6 I1_E2 I1_PB VDD VDD
+    add mos i1_msd sg13_hv_pmos 8 1 12 I1_D I1_PB VDD VDD
+    add mos i1_msl sg13_hv_pmos 8 1 8 I1_LS I1_PB VDD VDD
+    add mos i1_mcl sg13_hv_pmos 8 0.45 4 L VGL I1_LS I1_LS
+    row_end
+    row_start up
+    for {set k 0} {$k < 4} {incr k} {
+        add mos q${k}_m2 sg13_hv_pmos 8 0.45 8 VSS B Q${k}_E2 Q${k}_E2
+        add mos q${k}_mp2 sg13_hv_pmos 8 1 4 Q${k}_E2 QPB$k VDD VDD
+        add mos q${k}_ms sg13_hv_nmos 8 1 2 XQ IB_Q$k VSS VSS
+        add mos q${k}_mk sg13_hv_nmos 8 1 1 B IB_Q$k VSS VSS
+        add mos q${k}_fds sg13_hv_pmos 8 1 2 Q${k}_ND QPB$k VDD VDD
+        add mos q${k}_fdc sg13_lv_pmos 2 0.13 2 B VCM1 Q${k}_ND Q${k}_ND
+        add mos q${k}_fos sg13_hv_pmos 8 1 2 Q${k}_NO QPB$k VDD VDD
+        add mos q${k}_foc sg13_hv_pmos 4 0.45 2 OUT VCM1 Q${k}_NO Q${k}_NO
+    }
+    row_end
+
+    # npn13G2 of INT1 and the Q slices
+    row_start up
+    add npn i1_q3 2 I1_D I1_E2 VCM1
+    add npn i1_qd1 2 I1_D I1_D I1_D2
+    add npn i1_qd2 2 I1_D3 I1_D3 VSS
+    add npn i1_qm 2 L I1_D3 VSS
+    add tap it VSS
+    for {set k 0} {$k < 4} {incr k} {
+        add npn q${k}_q3 1 Q${k}_ND Q${k}_E2 XQ
+        add npn q${k}_q3b 1 Q${k}_NO Q${k}_E2 XQ
+        add tap q${k}_t VSS
+    }
+    row_end
+
+    # top MIM row, pins down: C_B and C_L, INT1's filter and stack bypass, the other filters
+    set ::row_base [expr {$::row_base + 24.0}]
+    row_start down 1
+    add cap_array cb
+    add mim i1_cf 50 VDD I1_PB down
+    add mim i1_cs 30 I1_D2 I1_D3 down
+    foreach {tag nb en pb} [lrange $biases 0 15] {
+        add mim ${tag}_cf 40 VDD $pb down
+    }
+    row_end
+
+    spines
 }
 
 draw_$top

@@ -7,7 +7,7 @@ sys.path[0:0] = [pycells, pycells + '/pycell4klayout-api/source/python']
 import pya
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
-out = sys.argv[-1] if len(sys.argv) > 1 and sys.argv[-1].endswith('.gds') else 'build/layout/kit_cells.gds'
+out = 'build/layout/kit_cells.gds'
 layout = pya.Layout()
 
 
@@ -25,7 +25,7 @@ cells = [
     ('rppd_w4_l1p1', 'rppd', {'w': um(4), 'l': um(1.1), 'b': 0}, 0),
     ('rhigh_w0p5_l200', 'rhigh', {'w': um(0.5), 'l': um(200), 'b': 0}, 1),
 ]
-for side in (7.23, 30, 40, 50, 115):
+for side in (7.23, 30, 40, 50, 57.5):
     cells.append(('cmim_%s' % ('%g' % side).replace('.', 'p'), 'cmim', {'w': um(side), 'l': um(side)}, 0))
 
 # Turned resistors lie along x with their body from x = 0 to l.

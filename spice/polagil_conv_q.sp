@@ -3,7 +3,11 @@
 
 * shared X node
 * Each slice balances its own pair on it, so a slice's current never depends on the others.
-XCX XQ VCM1 cap_cmim w=115u l=115u m=1
+* Four 57.5 um units, since one MIM device may not pass 5625 um2 (MIM.g).
+XCX1 XQ VCM1 cap_cmim w=57.5u l=57.5u m=1
+XCX2 XQ VCM1 cap_cmim w=57.5u l=57.5u m=1
+XCX3 XQ VCM1 cap_cmim w=57.5u l=57.5u m=1
+XCX4 XQ VCM1 cap_cmim w=57.5u l=57.5u m=1
 
 * slice 0, always on
 XSB0 IB0 VDD PB0 VDD VSS polagil_slice_bias
