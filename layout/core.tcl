@@ -327,72 +327,76 @@ proc label_ports {} {
 }
 
 # C_B and C_L: 37 and 12 units of 7.23 um in a 7 x 7 common-centroid block, with a ring
-# of dummies whose plates are both on VSS. Under each unit row run TopMetal2 buses for the
-# top plates (B, L) and Metal4 buses for the bottom plates (NCB, NCL, VSS); collectors on
-# the left bring them to pins under the array. Pins face down.
+# of dummies whose plates are both on VSS. Each gap between unit rows carries one TopMetal2
+# bus, B and L in turn, so the two nodes never run side by side; a unit reaches the bus of its
+# node in the gap above or below its row. Metal4 buses take the bottom plates (NCB, NCL, VSS)
+# in every gap, and collectors on the left bring all five to pins under the array.
 set cap_l_places {{3 2} {-3 -2} {3 -2} {-3 2} {1 3} {-1 -3} {-1 3} {1 -3} {2 0} {-2 0} {0 1} {0 -1}}
 
 proc cap_array {name x0 y0} {
     set pitch_x 10.0
-    set pitch_y 17.0
-    set ox [expr {$x0 + 11.5}]
-    set oy [expr {$y0 + 10.0}]
-    set top_buses {L 2.4 B 6.4}
+    set pitch_y 14.5
+    set ox [expr {$x0 + 13.5}]
+    set oy [expr {$y0 + 8.0}]
+    set top_depth 5.0
     set bottom_buses {NCL 2.0 NCB 3.0 VSS 4.0}
-    set top_x {L -8.0 B -4.0}
-    set bottom_x {NCL -1.6 NCB -2.6 VSS -10.6}
+    set top_x {L -10.0 B -4.0}
+    set bottom_x {NCL -1.6 NCB -2.6 VSS -12.6}
     set right [expr {$ox + 8 * $pitch_x + 7.83}]
-    set count_b 0
-    set count_l 0
+    set count [dict create B 0 L 0]
+    set reach [dict create]
     for {set j 0} {$j < 9} {incr j} {
         set yb [expr {$oy + $j * $pitch_y}]
-        foreach {net depth} $top_buses {
-            set yc [expr {$yb - $depth}]
-            set xl [expr {$ox + [dict get $top_x $net] - 1.5}]
-            rect metal7 $xl [expr {$yc - 1.0}] $right [expr {$yc + 1.0}]
-            via via6 [expr {$ox + [dict get $top_x $net]}] $yc 1.9 1.9
-        }
         foreach {net depth} $bottom_buses {
             set yc [expr {$yb - $depth}]
-            set xl [expr {$ox + [dict get $bottom_x $net] - 0.3}]
-            rect metal4 $xl [expr {$yc - 0.2}] $right [expr {$yc + 0.2}]
+            rect metal4 [expr {$ox + [dict get $bottom_x $net] - 0.3}] [expr {$yc - 0.2}] $right [expr {$yc + 0.2}]
             via via4 [expr {$ox + [dict get $bottom_x $net]}] $yc 0.3 0.3
         }
         for {set i 0} {$i < 9} {incr i} {
             set x [expr {$ox + $i * $pitch_x}]
             place cmim_7p23 ${name}_${i}_$j $x $yb
-            set dx [expr {$i - 4}]
-            set dy [expr {$j - 4}]
-            if {$i == 0 || $j == 0 || $i == 8 || $j == 8} {
-                set kind dummy
-            } elseif {[lsearch -exact $::cap_l_places [list $dx $dy]] >= 0} {
-                set kind L
-                incr count_l
-            } else {
-                set kind B
-                incr count_b
-            }
             set xt [expr {$x + 3.615}]
-            if {$kind eq "dummy"} {
+            if {$i == 0 || $j == 0 || $i == 8 || $j == 8} {
                 rect metal6 [expr {$xt - 1.0}] [expr {$yb - 2.2}] [expr {$xt + 1.0}] [expr {$yb + 1.0}]
                 rect metal5 [expr {$x + 2.6}] [expr {$yb - 4.3}] [expr {$x + 6.6}] [expr {$yb - 0.5}]
                 via via5 $xt [expr {$yb - 1.5}] 1.0 1.0
                 via via4 [expr {$x + 6.2}] [expr {$yb - 4.0}] 0.3 0.3
-            } else {
-                set depth [dict get $top_buses $kind]
-                rect metal6 [expr {$xt - 1.0}] [expr {$yb - $depth - 1.0}] [expr {$xt + 1.0}] [expr {$yb + 1.0}]
-                via via6 $xt [expr {$yb - $depth}] 1.9 1.9
-                set depth [dict get $bottom_buses NC$kind]
-                rect metal5 [expr {$x + 5.8}] [expr {$yb - $depth - 0.3}] [expr {$x + 6.6}] [expr {$yb - 0.5}]
-                via via4 [expr {$x + 6.2}] [expr {$yb - $depth}] 0.3 0.3
+                continue
             }
+            set kind [expr {[lsearch -exact $::cap_l_places [list [expr {$i - 4}] [expr {$j - 4}]]] >= 0 ? "L" : "B"}]
+            dict incr count $kind
+            # gap j holds B when j is even
+            if {($j % 2 == 0) == ($kind eq "B")} {
+                set gap $j
+                set y1 [expr {$yb - $top_depth - 0.95}]
+                set y2 [expr {$yb + 1.0}]
+            } else {
+                set gap [expr {$j + 1}]
+                set y1 [expr {$yb + 6.0}]
+                set y2 [expr {$yb + $pitch_y - $top_depth + 0.95}]
+            }
+            rect metal6 [expr {$xt - 1.0}] $y1 [expr {$xt + 1.0}] $y2
+            via via6 $xt [expr {$oy + $gap * $pitch_y - $top_depth}] 1.9 1.9
+            dict set reach $gap [expr {max([expr {[dict exists $reach $gap] ? [dict get $reach $gap] : 0}], $xt + 1.0)}]
+            set depth [dict get $bottom_buses NC$kind]
+            rect metal5 [expr {$x + 5.8}] [expr {$yb - $depth - 0.3}] [expr {$x + 6.6}] [expr {$yb - 0.5}]
+            via via4 [expr {$x + 6.2}] [expr {$yb - $depth}] 0.3 0.3
         }
     }
-    if {$count_b != 37 || $count_l != 12} {error "cap array holds $count_b and $count_l units"}
+    if {[dict get $count B] != 37 || [dict get $count L] != 12} {error "cap array holds $count"}
+
+    # top plate buses, only as long as their units need
+    dict for {gap xr} $reach {
+        set net [expr {$gap % 2 == 0 ? "B" : "L"}]
+        set xc [expr {$ox + [dict get $top_x $net]}]
+        set yc [expr {$oy + $gap * $pitch_y - $top_depth}]
+        rect metal7 [expr {$xc - 1.5}] [expr {$yc - 1.0}] $xr [expr {$yc + 1.0}]
+        via via6 $xc $yc 1.9 1.9
+    }
 
     # collectors and pins
-    set ypin [expr {$oy - 10.0 + 0.5}]
-    set ytop [expr {$oy + 8 * $pitch_y - 1.4}]
+    set ypin [expr {$oy - 7.0}]
+    set ytop [expr {$oy + 8 * $pitch_y - $top_depth + 1.0}]
     set pins {}
     foreach {net dx} $top_x {
         set x [expr {$ox + $dx}]
@@ -403,12 +407,13 @@ proc cap_array {name x0 y0} {
         rect metal4 [expr {$x - 0.25}] [expr {$ypin - 0.25}] [expr {$x + 0.25}] [expr {$ypin + 0.25}]
         lappend pins [list $net $x $ypin m4]
     }
+    set ytop [expr {$oy + 8 * $pitch_y - 1.5}]
     foreach {net dx} $bottom_x {
         set x [expr {$ox + $dx}]
-        rect metal5 [expr {$x - 0.3}] [expr {$ypin - 0.3}] [expr {$x + 0.3}] [expr {$ytop - 0.1}]
+        rect metal5 [expr {$x - 0.3}] [expr {$ypin - 0.3}] [expr {$x + 0.3}] $ytop
         via via4 $x $ypin 0.3 0.3
         rect metal4 [expr {$x - 0.33}] [expr {$ypin - 0.15}] [expr {$x + 0.33}] [expr {$ypin + 0.15}]
-        lappend pins [list [dict get {NCL NCL NCB NCB VSS VSS} $net] $x $ypin m4]
+        lappend pins [list $net $x $ypin m4]
     }
     return [list [list $x0 [expr {$ypin - 1.0}] $right [expr {$oy + 8 * $pitch_y + 7.83}]] $pins]
 }
