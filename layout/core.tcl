@@ -14,7 +14,7 @@ tech unlock *
 # M1 and M2 stay inside a device. Every pin rises or falls on a vertical Metal3 stub to a Metal4
 # track of its net in the channel; a net on several channels gets a vertical Metal5 spine.
 set gap 2.0
-set track_pitch 0.7
+set track_pitch 1.0
 set spine_pitch 1.2
 set vias {}
 set rows {}
@@ -525,14 +525,19 @@ proc draw_polagil_core {} {
     add mos i1_msl sg13_hv_pmos 8 1 8 I1_LS I1_PB VDD VDD
     add mos i1_mcl sg13_hv_pmos 8 0.45 4 L VGL I1_LS I1_LS
     row_end
+    # The devices on B sit together in the middle of the row, so its track stays short.
     row_start up
     for {set k 0} {$k < 4} {incr k} {
-        add mos q${k}_m2 sg13_hv_pmos 8 0.45 8 VSS B Q${k}_E2 Q${k}_E2
         add mos q${k}_mp2 sg13_hv_pmos 8 1 4 Q${k}_E2 QPB$k VDD VDD
-        add mos q${k}_ms sg13_hv_nmos 8 1 2 XQ IB_Q$k VSS VSS
-        add mos q${k}_mk sg13_hv_nmos 8 1 1 B IB_Q$k VSS VSS
         add mos q${k}_fds sg13_hv_pmos 8 1 2 Q${k}_ND QPB$k VDD VDD
+    }
+    for {set k 0} {$k < 4} {incr k} {
+        add mos q${k}_m2 sg13_hv_pmos 8 0.45 8 VSS B Q${k}_E2 Q${k}_E2
         add mos q${k}_fdc sg13_lv_pmos 2 0.13 2 B VCM1 Q${k}_ND Q${k}_ND
+        add mos q${k}_mk sg13_hv_nmos 8 1 1 B IB_Q$k VSS VSS
+    }
+    for {set k 0} {$k < 4} {incr k} {
+        add mos q${k}_ms sg13_hv_nmos 8 1 2 XQ IB_Q$k VSS VSS
         add mos q${k}_fos sg13_hv_pmos 8 1 2 Q${k}_NO QPB$k VDD VDD
         add mos q${k}_foc sg13_hv_pmos 4 0.45 2 OUT VCM1 Q${k}_NO Q${k}_NO
     }
