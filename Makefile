@@ -32,7 +32,7 @@ signoff: netlists
 test:
 	tclsh tests/all.tcl
 
-check: netlists test signoff
+check: netlists layout test signoff
 
 # unit conveyor figures at the three corners (doc/unit.md)
 unit: netlists

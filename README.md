@@ -76,7 +76,7 @@ Run A took 38 minutes on this machine's 8 cores. The whole CI run (`bash .ci/run
 
 ## Commands
 
-The project needs ngspice 45, Tcl (tclsh with tcllib), make, patch and the
+The project needs ngspice 45, Tcl (tclsh with tcllib), make, patch, Magic, netgen, KLayout and the
 IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`, which judges the design. Only a
 last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that every failure is
 on signoff/pending, and that is the expected verdict while rows stay pending.
@@ -90,10 +90,12 @@ Tests, the project's own tests and the whole sign-off run on every configuration
     make check
 
 `bash .ci/run` installs the apt packages it needs, prints signoff/pending and runs `make check`.
-`make unit` prints the unit conveyor figures at three corners.
+`make unit` prints the unit conveyor figures at three corners. `make layout` draws the core into
+build/layout/polagil_core.gds, which signoff/polagil_core.toml checks (DRC, LVS, extraction).
 
 ## Documents
 
 - doc/design_review.rst: the plan's review findings, with the run that covers each
 - doc/failures.md: design failures met so far, with cause and fix
+- doc/layout.md: the drawn core, its checks and its extracted figures
 - doc/unit.md: the first cut's unit conveyor figures (the second cut's unit is measured by `make unit`)

@@ -121,3 +121,27 @@ about 5%, which gives 205.7, 182.7 and 230.7 MHz at tt, slow_cold and fast_hot (
 At fast_hot |A| = 0 (channel and startup benches) and in 20 of 48 mismatch samples at tt, the
 operating point is still not found (run A). The default gmin of 1e-12 S was raised to 1e-10 S in the
 fixture, which let |A| = 1 converge; the remaining runs are open.
+
+## X capacitor too large for one MIM device
+
+Drawn as one 115 um plate, the Q conveyor's X capacitor broke the kit's limit of 5625 um2 for one MIM
+device (MIM.g, KLayout DRC of the first whole core, 2026-12-23). It is now four 57.5 um units in the
+schematic and the layout, with the same area and 0.1% more capacitance from the longer edge.
+
+## Extracted npn13G2 with self-heating on
+
+The first simulation of the extracted core stopped in its operating point with "The temperature
+limiting function received NaN" (tuning bench, tt, 2026-12-23). Magic's netlist gives every
+npn13G2 only nx, so self-heating is on where the schematic has selft=0. With selft=0 added to those
+lines the operating point converges. The fix belongs to the extraction and is open.
+
+## Drawn core near oscillation at |A| = 3
+
+On the extracted core at tt, Q rose from 4.16 to 6.67 at |A| = 0 and the pole at |A| = 3 came to
+the axis (Q measured as -401, f0 770.7 MHz against 855.5 MHz on the schematic), in the first array
+layout with B and L buses side by side (tuning bench, build/core_models.toml, 2026-12-23 15:33 UTC).
+The wiring adds about 370 fF on B and 240 fF on L, mostly outside the lead resistors, and 25 to
+43 fF on each follower output against the 6 to 10 fF that the schematic's wire loads assumed, so the
+loop lags more than the lead cancels. Giving B and L separate array gaps cut their mutual load from 95
+to 25 fF and left the rest. The fix is open: a tighter floor plan and a lead sized on the extracted
+loads.

@@ -1,0 +1,68 @@
+# Drawn core
+
+The core (polagil_core: INT1, INT2, the feedback and Q conveyors, C_B and C_L) is drawn by one Magic
+script, layout/core.tcl, into one layout cell. `make layout` writes build/layout/polagil_core.gds and
+the core's schematic as one deck (build/layout/polagil_core.spice) for LVS. The MOS devices come from
+Magic's own IHP generator; npn13G2, rppd, rhigh and cap_cmim are the kit's KLayout PCells, written
+by layout/kit_cells.py and read into Magic with `gds readonly true`, so their layers reach the GDS
+unchanged. Every device keeps the schematic's size.
+
+![Drawn core](polagil_core_layout.png)
+
+The picture is made by `$PYTHON_EXE layout/core_png.py build/layout/polagil_core.gds
+doc/polagil_core_layout.png` from the layout at commit "Core layout: wider track pitch, devices on
+B together in the Q row" (2026-12-23 15:54 UTC). The core measures 414 x 527 um.
+
+## Floor plan
+
+Devices stand in rows. Each pin rises (or, in the top row, falls) on a Metal3 stub to a Metal4
+track of its net in the channel beside the row, and a net that reaches several channels, or is a
+port, gets a vertical Metal5 spine near its pins. Metal1 and Metal2 stay inside the devices. From
+the bottom up:
+
+| rows | content |
+|---|---|
+| MIM row | the Q conveyor's X capacitor (four 57.5 um units) and the Q slices' bias filters |
+| resistor rows | the slice biases' rhigh pull-ups and rppd filters, turned along x; INT1's resistors, RB and RL |
+| slice bias row | the MOS of the eight slice biases |
+| unit rows | 16 unit conveyors (INT2 and the three feedback slices), one column each, in four rows: followers, follower sources, npn outputs, B sources |
+| INT1 and Q rows | INT1's MOS, the Q slices' MOS, then the npn13G2 of both with substrate taps |
+| top MIM row | the C_B and C_L array, INT1's filter and stack bypass, the other bias filters |
+
+The unit columns run, left to right, 1W 2W 2W 3W 3W 3W 1U 3U 2U 3W 3W 3W 1W I2 2W 2W, where k is the
+slice, U its unity unit and W a weighted unit, and I2 is INT2. Each slice's weighted units pair off
+about its unity unit, so its Z1 and ZW outputs share a centroid in every one of the four rows.
+
+C_B and C_L are 37 and 12 units of 7.23 um cap_cmim in a 7 x 7 block whose C_L units sit in
+point-symmetric pairs about the centre, inside a ring of 32 dummies with both plates on VSS. Each gap
+between unit rows holds one TopMetal2 bus, B and L in turn, so the two nodes never run side by side,
+and Metal4 buses for the bottom plates. The schematic carries the same 49 units (w = l = 7.23 um):
+2.944 pF and 0.955 pF against 2.938 pF and 0.957 pF for the single plates they replaced (ngspice AC
+at 1 MHz, tt, build/capcheck/caps.sp).
+
+## Checks
+
+`signoff run signoff/polagil_core.toml --only drawn` passes DRC (the kit's KLayout deck, density and
+antenna rules aside), LVS (198 devices and 82 nets on each side after merging) and pex. The planted
+fault tests/faults/core_unit_wrong_slice.patch moves slice 1's unity unit onto slice 2's bias line,
+and LVS catches it (`signoff run signoff/polagil_core.toml --only faults`).
+
+## Extracted core at tt
+
+The tuning bench was run on the schematic and on the extracted core, with polagil_core listed as a
+leaf with its layout in a scratch copy of signoff/polagil.toml (`signoff sim -j 2 --samples 0
+build/core_models.toml tuning --corner tt --at acode=0,3`, 2026-12-23).
+
+| netlist | f0, \|A\| = 0 (MHz) | Q, \|A\| = 0 | f0, \|A\| = 3 (MHz) | Q, \|A\| = 3 |
+|---|---|---|---|---|
+| schematic | 211.72 | 4.16 | 855.45 | 2.58 |
+| extracted | 189.78 | 7.38 | see failures.md | see failures.md |
+
+Magic writes the npn13G2 without the schematic's selft=0, and with self-heating on the operating
+point does not converge. The extracted runs therefore used Magic's netlist with selft=0 added to
+every npn13G2 line (build/layout/polagil_core_selft0.spice, set as `extracted` in the scratch copy).
+
+The extracted wiring loads B with 366 fF and L with 238 fF (to VSS, VDD and other nets), some 12% of
+C_B and 25% of C_L, and each follower output (E2) with 25 to 43 fF against the 6 to 10 fF that the
+schematic estimated. Most of B's and L's load is the fringe of the array's TopMetal plates and buses
+and of the Metal4 tracks.
