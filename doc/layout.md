@@ -55,8 +55,14 @@ build/core_models.toml tuning --corner tt --at acode=0,3`, 2026-12-23).
 
 | netlist | f0, \|A\| = 0 (MHz) | Q, \|A\| = 0 | f0, \|A\| = 3 (MHz) | Q, \|A\| = 3 |
 |---|---|---|---|---|
-| schematic | 211.72 | 4.16 | 855.45 | 2.58 |
-| extracted | 189.78 | 7.38 | see failures.md | see failures.md |
+| schematic (15:25 UTC) | 211.72 | 4.16 | 855.45 | 2.58 |
+| extracted, first array layout (15:33 UTC) | 189.46 | 6.67 | 770.75 | -401 |
+| extracted, this layout (15:38 UTC) | 189.78 | 7.38 | no figure | no figure |
+
+On this layout the |A| = 3 run found no operating point: its transient operating point had not
+finished after 30 minutes. The first array layout differed only in the array's buses, the track
+pitch and the order of the Q row, and its |A| = 3 pole sat on the axis (a negative Q means a pole
+that grows), so the drawn core is taken as unstable at |A| = 3 until a run shows otherwise.
 
 Magic writes the npn13G2 without the schematic's selft=0, and with self-heating on the operating
 point does not converge. The extracted runs therefore used Magic's netlist with selft=0 added to
