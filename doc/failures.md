@@ -143,5 +143,9 @@ layout with B and L buses side by side (tuning bench, build/core_models.toml, 20
 The wiring adds about 370 fF on B and 240 fF on L, mostly outside the lead resistors, and 25 to
 43 fF on each follower output against the 6 to 10 fF that the schematic's wire loads assumed, so the
 loop lags more than the lead cancels. Giving B and L separate array gaps cut their mutual load from 95
-to 25 fF and left the rest. The fix is open: a tighter floor plan and a lead sized on the extracted
-loads.
+to 25 fF and left the rest. Two runs at |A| = 0 on copies of the extracted netlist split the causes
+(16:20 to 16:35 UTC): without the wiring capacitance of B and L, f0 is 215.2 MHz and Q 6.75; without
+that of the follower outputs and the fold nodes, f0 is 196.9 MHz and Q 4.88. B and L move f0, and
+the follower outputs, which run through three rows and two channels of each unit column, make the
+extra lag. The fix is open: a unit conveyor drawn as one compact cell with its follower output on
+short Metal1 and Metal2, then a lead checked on the extracted loads.

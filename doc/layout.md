@@ -68,6 +68,10 @@ Magic writes the npn13G2 without the schematic's selft=0, and with self-heating 
 point does not converge. The extracted runs therefore used Magic's netlist with selft=0 added to
 every npn13G2 line (build/layout/polagil_core_selft0.spice, set as `extracted` in the scratch copy).
 
+Runs on copies of the extracted netlist with parts of its capacitance taken out show that the
+follower outputs' wiring makes the extra lag, and the wiring of B and L the drop in f0
+(doc/failures.md, "Drawn core near oscillation at |A| = 3").
+
 The extracted wiring loads B with 366 fF and L with 238 fF (to VSS, VDD and other nets), some 12% of
 C_B and 25% of C_L, and each follower output (E2) with 25 to 43 fF against the 6 to 10 fF that the
 schematic estimated. Most of B's and L's load is the fringe of the array's TopMetal plates and buses
