@@ -114,6 +114,7 @@ proc mos {name type w l nf d g s b x0 y0} {
     via via1 $xb $yb
     rect metal2 [expr {$xb - 0.13}] [expr {$yb - 0.33}] [expr {$xb + 0.13}] [expr {$yb + 0.33}]
     set x_d [expr {$x - $nf * $pitch / 2.0}]
+    set ::geom($name) [list $x $y $w $pitch $ring_x $nf]
     return [list $bb [list [list $d $x_d $yd m2] [list $s [expr {$x_d + $pitch}] $ys m2] \
         [list $g $xg $yg m2] [list $b $xb $yb m2]]]
 }
@@ -127,6 +128,7 @@ proc npn {name nx c b e x0 y0} {
     set bb [place $cell $name $x $y]
     m1_pin [expr {$x - 0.65}] [expr {$y + 1.13}]
     m1_pin [expr {$x + 0.65}] [expr {$y - 1.14}]
+    set ::geom($name) [list $x $y]
     return [list $bb [list [list $c [expr {$x - 0.65}] [expr {$y + 1.13}] m2] \
         [list $b [expr {$x + 0.65}] [expr {$y - 1.14}] m2] [list $e $x $y m2]]]
 }
@@ -193,6 +195,31 @@ proc mim {name side top bottom dir x0 y0} {
     return [list $bb [list [list $top $xc $yt m4] [list $bottom $xb $yb m4]]]
 }
 
+# Follower output (E2) on short Metal2 in the row: the follower's source strap and bulk tab
+# rise to a wire at the MOS centre line, which takes the source's drain strap and drops to each
+# npn13G2 base through Metal3. The MOS must share a centre line; nets of such pins start with ~.
+proc follower_wire {follower source npns} {
+    lassign $::geom($follower) x1 y1 w1 p1 r1 nf1
+    lassign $::geom($source) x2 y2 w2 p2 r2 nf2
+    set yw $y1
+    set xb [expr {$x1 - $r1}]
+    set xs [expr {$x1 - $nf1 * $p1 / 2.0 + $p1}]
+    rect metal2 [expr {$xb - 0.13}] [expr {$y1 - $w1 / 2.0 + 0.07}] [expr {$xb + 0.13}] [expr {$yw + 0.13}]
+    rect metal2 [expr {$xs - 0.13}] [expr {$y1 - $w1 / 2.0 + 0.37}] [expr {$xs + 0.13}] [expr {$yw + 0.13}]
+    set xd [expr {$x2 - $nf2 * $p2 / 2.0}]
+    rect metal2 [expr {$xd - 0.13}] [expr {$yw - 0.13}] [expr {$xd + 0.13}] [expr {$y2 + $w2 / 2.0 - 0.37}]
+    set xend $xd
+    foreach npn $npns {
+        lassign $::geom($npn) xn yn
+        set xp [expr {$xn + 0.65}]
+        via via2 $xp $yw
+        via via2 $xp [expr {$yn - 1.14}]
+        rect metal3 [expr {$xp - 0.13}] [expr {$yn - 1.32}] [expr {$xp + 0.13}] [expr {$yw + 0.18}]
+        set xend [expr {max($xend, $xp)}]
+    }
+    rect metal2 [expr {$xb - 0.13}] [expr {$yw - 0.13}] [expr {$xend + 0.16}] [expr {$yw + 0.13}]
+}
+
 # rows
 # A row is filled left to right. Each device call returns its box and pins {net x y layer}.
 proc row_start {dir {mim 0}} {
@@ -216,6 +243,7 @@ proc at {x} {set ::row_x $x}
 
 # Close a row: tracks in its channel, one per net, and stubs from every pin to its track.
 proc row_end {} {
+    set ::row_pins [lmap p $::row_pins {if {[string index [lindex $p 0] 0] eq "~"} continue; set p}]
     set low 1e9
     set high -1e9
     foreach bb $::row_boxes {
@@ -488,51 +516,57 @@ proc draw_polagil_core {} {
     # Unit conveyors of INT2 and the feedback slices, one column each. Slice k's weighted
     # units sit in pairs about its unity unit, so Z1 and ZW share a centroid; INT2 sits between.
     set columns {1W 2W 2W 3W 3W 3W 1U 3U 2U 3W 3W 3W 1W 0U 2W 2W}
-    set pitch 11.0
-    set unit_rows {
-        {mos m2 sg13_hv_pmos 8 0.45 4 VSS L E2 E2}
-        {mos mp2 sg13_hv_pmos 8 1 4 E2 PB VDD VDD}
-        {npn q3 1 Z E2 VCMH}
-        {mos mb sg13_hv_pmos 8 1 2 Z PB VDD VDD}
+    set pitch 27.0
+    row_start up
+    set column 0
+    foreach unit $columns {
+        set slice [string index $unit 0]
+        at [expr {$column * $pitch}]
+        add mos u${column}_m2 sg13_hv_pmos 8 0.45 4 VSS L ~E2 ~E2
+        add mos u${column}_mp2 sg13_hv_pmos 8 1 4 ~E2 PB$slice VDD VDD
+        add npn u${column}_q3 1 B ~E2 VCMH
+        follower_wire u${column}_m2 u${column}_mp2 u${column}_q3
+        incr column
     }
-    foreach device $unit_rows {
-        row_start up
-        set column 0
-        foreach unit $columns {
-            set slice [string index $unit 0]
-            set map [list E2 U${column}_E2 PB PB$slice Z B]
-            at [expr {$column * $pitch}]
-            set args [string map $map [lrange $device 2 end]]
-            add [lindex $device 0] u${column}_[lindex $device 1] {*}$args
-            incr column
-        }
-        if {[lindex $device 0] eq "npn"} {
-            at [expr {$column * $pitch}]
-            add npn qcl 1 L L VCMH
-            add tap ut VSS
-        }
-        row_end
+    at [expr {$column * $pitch}]
+    add npn qcl 1 L L VCMH
+    add tap ut VSS
+    row_end
+    row_start up
+    set column 0
+    foreach unit $columns {
+        at [expr {$column * $pitch}]
+        add mos u${column}_mb sg13_hv_pmos 8 1 2 B PB[string index $unit 0] VDD VDD
+        incr column
     }
+    row_end
 
     # INT1 and the Q slices' MOS
     row_start up
     add mos i1_md sg13_hv_nmos 8 1 1 IB_I1 IB_I1 VSS VSS
     add mos i1_mn sg13_hv_nmos 8 1 1 I1_PD IB_I1 VSS VSS
     add mos i1_mp sg13_hv_pmos 8 1 1 I1_PD I1_PD VDD VDD
-    add mos i1_m2 sg13_hv_pmos 8 0.45 12 VSS B I1_E2 I1_E2
-    add mos i1_mp2 sg13_hv_pmos 8 1 6 I1_E2 I1_PB VDD VDD
+    add mos i1_m2 sg13_hv_pmos 8 0.45 12 VSS B ~E2 ~E2
+    add mos i1_mp2 sg13_hv_pmos 8 1 6 ~E2 I1_PB VDD VDD
+    add npn i1_q3 2 I1_D ~E2 VCM1
+    add tap i1_t VSS
+    follower_wire i1_m2 i1_mp2 i1_q3
     add mos i1_msd sg13_hv_pmos 8 1 12 I1_D I1_PB VDD VDD
     add mos i1_msl sg13_hv_pmos 8 1 8 I1_LS I1_PB VDD VDD
     add mos i1_mcl sg13_hv_pmos 8 0.45 4 L VGL I1_LS I1_LS
     row_end
-    # The devices on B sit together in the middle of the row, so its track stays short.
+    # Q slices, with the devices on B together so that its track stays short
     row_start up
     for {set k 0} {$k < 4} {incr k} {
-        add mos q${k}_mp2 sg13_hv_pmos 8 1 4 Q${k}_E2 QPB$k VDD VDD
+        add mos q${k}_m2 sg13_hv_pmos 8 0.45 8 VSS B ~E2 ~E2
+        add mos q${k}_mp2 sg13_hv_pmos 8 1 4 ~E2 QPB$k VDD VDD
+        add npn q${k}_q3 1 Q${k}_ND ~E2 XQ
+        add npn q${k}_q3b 1 Q${k}_NO ~E2 XQ
+        add tap q${k}_t VSS
+        follower_wire q${k}_m2 q${k}_mp2 [list q${k}_q3 q${k}_q3b]
         add mos q${k}_fds sg13_hv_pmos 8 1 2 Q${k}_ND QPB$k VDD VDD
     }
     for {set k 0} {$k < 4} {incr k} {
-        add mos q${k}_m2 sg13_hv_pmos 8 0.45 8 VSS B Q${k}_E2 Q${k}_E2
         add mos q${k}_fdc sg13_lv_pmos 2 0.13 2 B VCM1 Q${k}_ND Q${k}_ND
         add mos q${k}_mk sg13_hv_nmos 8 1 1 B IB_Q$k VSS VSS
     }
@@ -543,18 +577,12 @@ proc draw_polagil_core {} {
     }
     row_end
 
-    # npn13G2 of INT1 and the Q slices
+    # INT1's diode stack and mirror
     row_start up
-    add npn i1_q3 2 I1_D I1_E2 VCM1
     add npn i1_qd1 2 I1_D I1_D I1_D2
     add npn i1_qd2 2 I1_D3 I1_D3 VSS
     add npn i1_qm 2 L I1_D3 VSS
     add tap it VSS
-    for {set k 0} {$k < 4} {incr k} {
-        add npn q${k}_q3 1 Q${k}_ND Q${k}_E2 XQ
-        add npn q${k}_q3b 1 Q${k}_NO Q${k}_E2 XQ
-        add tap q${k}_t VSS
-    }
     row_end
 
     # top MIM row, pins down: C_B and C_L, INT1's filter and stack bypass, the other filters
