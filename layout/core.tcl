@@ -5,22 +5,22 @@ snap internal
 gds readonly true
 gds read build/layout/kit_cells.gds
 
+# CORE_CELL=polagil_conv_int draws the unit conveyor alone
 set top polagil_core
 if {[info exists env(CORE_CELL)]} {set top $env(CORE_CELL)}
 load $top -silent
 tech unlock *
 
 # wiring plan
-# M1 and M2 stay inside a device. Every pin rises or falls on a vertical Metal3 stub to a Metal4
-# track of its net in the channel; a net on several channels gets a vertical Metal5 spine.
+# M1 and M2 stay inside a device or a follower group. Every other pin rises or falls on a vertical
+# Metal3 stub to a Metal4 track of its net in the channel; a net on several channels gets a
+# vertical Metal5 spine.
 set gap 2.0
 set track_pitch 1.0
 set spine_pitch 1.2
 set vias {}
-set rows {}
 set tracks [dict create]
 set spines {}
-set mim_rows {}
 
 proc g {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
 
@@ -222,12 +222,11 @@ proc follower_wire {follower source npns} {
 
 # rows
 # A row is filled left to right. Each device call returns its box and pins {net x y layer}.
-proc row_start {dir {mim 0}} {
+proc row_start {dir} {
     set ::row_dir $dir
     set ::row_x 0
     set ::row_pins {}
     set ::row_boxes {}
-    set ::row_mim $mim
 }
 
 proc add {proc_name args} {
@@ -284,12 +283,7 @@ proc row_end {} {
         }
     }
     set last [expr {$first + ($count - 1) * $step}]
-    if {$::row_mim} {
-        lappend ::mim_rows [list $low $high]
-    }
-    lappend ::rows [list $low $high [expr {min($first, $last)}] [expr {max($first, $last)}]]
     set ::row_base [expr {max($high, $first, $last) + 1.5}]
-    return [list $low $high $first $last]
 }
 
 # Spines: every net with tracks in more than one channel, and every port, gets a vertical
@@ -457,7 +451,7 @@ proc draw_polagil_conv_int {} {
     add mos mp2 sg13_hv_pmos 8 1 4 E2 PB VDD VDD
     add npn q3 1 Z E2 X
     add tap t1 VSS
-    lassign [row_end] low high first last
+    row_end
     spines
 }
 
@@ -482,7 +476,7 @@ proc draw_polagil_core {} {
     set ::row_base 0
 
     # bottom MIM row: the Q conveyor's X capacitor and its slices' filters
-    row_start up 1
+    row_start up
     for {set k 1} {$k <= 4} {incr k} {
         add mim xcx$k 57.5 XQ VCM1 up
     }
@@ -587,7 +581,7 @@ proc draw_polagil_core {} {
 
     # top MIM row, pins down: C_B and C_L, INT1's filter and stack bypass, the other filters
     set ::row_base [expr {$::row_base + 24.0}]
-    row_start down 1
+    row_start down
     add cap_array cb
     add mim i1_cf 50 VDD I1_PB down
     add mim i1_cs 30 I1_D2 I1_D3 down
