@@ -147,5 +147,7 @@ to 25 fF and left the rest. Two runs at |A| = 0 on copies of the extracted netli
 (16:20 to 16:35 UTC): without the wiring capacitance of B and L, f0 is 215.2 MHz and Q 6.75; without
 that of the follower outputs and the fold nodes, f0 is 196.9 MHz and Q 4.88. B and L move f0, and
 the follower outputs, which run through three rows and two channels of each unit column, make the
-extra lag. The fix is open: a unit conveyor drawn as one compact cell with its follower output on
-short Metal1 and Metal2, then a lead checked on the extracted loads.
+extra lag. Each follower output now runs on short Metal2 inside its row, which brings the units'
+E2 load from about 30 to 17 fF and Q at |A| = 0 from 7.38 to 5.97, and costs B and L some 70 fF of
+longer tracks (f0 185.9 MHz, 16:33 UTC). The rest of the fix is open: a tighter floor plan, then a
+lead checked on the extracted loads.

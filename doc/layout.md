@@ -10,28 +10,33 @@ unchanged. Every device keeps the schematic's size.
 ![Drawn core](polagil_core_layout.png)
 
 The picture is made by `$PYTHON_EXE layout/core_png.py build/layout/polagil_core.gds
-doc/polagil_core_layout.png` from the layout at commit "Core layout: wider track pitch, devices on
-B together in the Q row" (2026-12-23 15:54 UTC). The core measures 414 x 527 um.
+doc/polagil_core_layout.png` from the layout at commit "Core layout: follower outputs on short
+Metal2 within their row, one row per unit group" (2026-12-23 16:36 UTC). The core measures
+441 x 437 um.
 
 ## Floor plan
 
 Devices stand in rows. Each pin rises (or, in the top row, falls) on a Metal3 stub to a Metal4
 track of its net in the channel beside the row, and a net that reaches several channels, or is a
-port, gets a vertical Metal5 spine near its pins. Metal1 and Metal2 stay inside the devices. From
-the bottom up:
+port, gets a vertical Metal5 spine near its pins. Metal1 and Metal2 stay inside the devices, with
+one exception: each follower output (E2) runs on Metal2 along the centre line of its row, from the
+follower's source and well to its current source's drain, and drops to the npn13G2 bases through
+Metal3, so it never enters a channel. From the bottom up:
 
 | rows | content |
 |---|---|
 | MIM row | the Q conveyor's X capacitor (four 57.5 um units) and the Q slices' bias filters |
 | resistor rows | the slice biases' rhigh pull-ups and rppd filters, turned along x; INT1's resistors, RB and RL |
 | slice bias row | the MOS of the eight slice biases |
-| unit rows | 16 unit conveyors (INT2 and the three feedback slices), one column each, in four rows: followers, follower sources, npn outputs, B sources |
-| INT1 and Q rows | INT1's MOS, the Q slices' MOS, then the npn13G2 of both with substrate taps |
+| INT1 row | INT1's bias MOS, follower group (follower, source, output npn) and output MOS |
+| Q row | the four Q slices' follower groups (follower, source, two output npn), then their folds and sinks |
+| INT1 stack row | INT1's diode stack and mirror npn13G2 |
+| unit rows | 16 unit conveyors (INT2 and the three feedback slices), one 27 um column each: the follower groups in one row, the B sources in the next |
 | top MIM row | the C_B and C_L array, INT1's filter and stack bypass, the other bias filters |
 
 The unit columns run, left to right, 1W 2W 2W 3W 3W 3W 1U 3U 2U 3W 3W 3W 1W I2 2W 2W, where k is the
 slice, U its unity unit and W a weighted unit, and I2 is INT2. Each slice's weighted units pair off
-about its unity unit, so its Z1 and ZW outputs share a centroid in every one of the four rows.
+about its unity unit, so its Z1 and ZW outputs share a centroid in both rows.
 
 C_B and C_L are 37 and 12 units of 7.23 um cap_cmim in a 7 x 7 block whose C_L units sit in
 point-symmetric pairs about the centre, inside a ring of 32 dummies with both plates on VSS. Each gap
@@ -57,12 +62,14 @@ build/core_models.toml tuning --corner tt --at acode=0,3`, 2026-12-23).
 |---|---|---|---|---|
 | schematic (15:25 UTC) | 211.72 | 4.16 | 855.45 | 2.58 |
 | extracted, first array layout (15:33 UTC) | 189.46 | 6.67 | 770.75 | -401 |
-| extracted, this layout (15:38 UTC) | 189.78 | 7.38 | no figure | no figure |
+| extracted, follower outputs in channels (15:38 UTC) | 189.78 | 7.38 | no figure | no figure |
+| extracted, this layout (16:33 UTC) | 185.88 | 5.97 | no figure | no figure |
 
-On this layout the |A| = 3 run found no operating point: its transient operating point had not
-finished after 30 minutes. The first array layout differed only in the array's buses, the track
-pitch and the order of the Q row, and its |A| = 3 pole sat on the axis (a negative Q means a pole
-that grows), so the drawn core is taken as unstable at |A| = 3 until a run shows otherwise.
+The second layout differed from the first only in the array's buses, the track pitch and the order
+of the Q row. On it and on this layout the |A| = 3 runs found no operating point: the transient
+operating point had not finished after 30 minutes, nor after 60 minutes in a second run of each
+(16:18 and 16:36 UTC). A negative Q means a pole that grows, so the drawn core is taken as unstable
+at |A| = 3 until a run shows otherwise.
 
 Magic writes the npn13G2 without the schematic's selft=0, and with self-heating on the operating
 point does not converge. The extracted runs therefore used Magic's netlist with selft=0 added to
@@ -72,7 +79,8 @@ Runs on copies of the extracted netlist with parts of its capacitance taken out 
 follower outputs' wiring makes the extra lag, and the wiring of B and L the drop in f0
 (doc/failures.md, "Drawn core near oscillation at |A| = 3").
 
-The extracted wiring loads B with 366 fF and L with 238 fF (to VSS, VDD and other nets), some 12% of
-C_B and 25% of C_L, and each follower output (E2) with 25 to 43 fF against the 6 to 10 fF that the
-schematic estimated. Most of B's and L's load is the fringe of the array's TopMetal plates and buses
+In this layout the extracted wiring loads B with 434 fF and L with 275 fF (to VSS, VDD and other
+nets), some 15% of C_B and 29% of C_L, and each follower output (E2) with 17 fF in the units, 25 fF
+in the Q slices and 31 fF in INT1, against the 6 to 10 fF that the schematic estimated. With the
+follower outputs in the channels they carried 25 to 43 fF and B and L 366 and 238 fF. Most of B's and L's load is the fringe of the array's TopMetal plates and buses
 and of the Metal4 tracks.
