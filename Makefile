@@ -10,7 +10,7 @@ JOBS ?= 2
 
 CELLS := $(patsubst cells/%.spice,%,$(wildcard cells/*.spice))
 
-.PHONY: netlists sim signoff test check channel unit core noise-split kick-table core-dc level-sweep rail-inject startup-settings ports
+.PHONY: netlists sim signoff test check channel unit core noise-split kick-table core-dc level-sweep rail-inject startup-settings ports layout
 .DELETE_ON_ERROR:
 
 # A netlist counts as empty when it holds no device line
@@ -27,13 +27,13 @@ sim: netlists
 channel: netlists
 	signoff sim $(CONFIG) channel --corner tt
 
-signoff: netlists build/polagil_core.spice
+signoff: netlists layout
 	tclsh scripts/signoff_all.tcl
 
 test:
 	tclsh tests/all.tcl
 
-check: netlists test signoff
+check: netlists layout test signoff
 
 # unit conveyor figures at the three corners (doc/unit.md)
 unit: netlists
@@ -58,7 +58,7 @@ ports: netlists
 	tclsh scripts/runs.tcl ports
 
 # core tuning law at the three corners, settings 1 to 3
-core: netlists build/polagil_core.spice
+core: netlists layout
 	rm -rf build/runs/core
 	-for corner in tt slow_cold fast_hot; do \
 		signoff sim signoff/polagil_core.toml core --corner $$corner --out build/runs/core/$$corner; \
@@ -119,3 +119,25 @@ startup-settings: netlists
 	-signoff sim $(CONFIG) startup -j $(JOBS) --corner $(STARTUP_CORNERS) --at acode=1,2 \
 		--out build/runs/startup
 	tclsh scripts/runs.tcl startup
+
+# drawn core: kit PCells, the Magic script, and the core's schematic as one deck for LVS, less the
+# estimated wire loads, which the extraction replaces
+DRAWN_LEAVES := conv_int conv_int1 conv_qslice conv_fold conv_ofold slice_bias
+DRAWN_SOURCES := $(foreach leaf,$(DRAWN_LEAVES),cells/polagil_$(leaf).spice) \
+	spice/polagil_conv_fb.sp spice/polagil_conv_q.sp spice/polagil_core.sp
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/polagil_core.gds build/layout/polagil_core.spice
+
+build/layout/kit_cells.gds: layout/kit_cells.py
+	mkdir -p build/layout
+	klayout -b -r layout/kit_cells.py > build/layout/kit_cells.log
+
+build/layout/polagil_core.gds: layout/core.tcl build/layout/kit_cells.gds
+	$(MAGIC) layout/core.tcl > build/layout/core.log
+	test -s $@
+
+build/layout/polagil_core.spice: $(DRAWN_SOURCES)
+	mkdir -p build/layout
+	{ echo "* polagil_core with its children, for LVS"; \
+	  for file in $(DRAWN_SOURCES); do grep -v -i -e '^\.include' -e 'cparasitic' $$file; done; } > $@

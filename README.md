@@ -76,7 +76,7 @@ Run A took 38 minutes on this machine's 8 cores. The whole CI run (`bash .ci/run
 
 ## Commands
 
-The project needs ngspice 45, Tcl (tclsh with tcllib), make, patch and the
+The project needs ngspice 45, Tcl (tclsh with tcllib), make, patch, Magic, netgen, KLayout and the
 IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`, which judges the design. Only a
 last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that every failure is
 on signoff/pending, and that is the expected verdict while rows stay pending.
@@ -91,8 +91,8 @@ Tests, the project's own tests and the whole sign-off run on every configuration
 
 `bash .ci/run` installs the apt packages it needs, prints signoff/pending and runs `make check`.
 `make unit` prints the unit conveyor figures at three corners, and `make core` the core's tuning
-law on its own configuration (signoff/polagil_core.toml), which takes the core as one schematic
-file written into build/. The design-review runs are make targets that print their figures and
+law on its own configuration (signoff/polagil_core.toml). `make layout` draws the core into
+build/layout/polagil_core.gds, which that configuration checks (DRC, LVS, extraction). The design-review runs are make targets that print their figures and
 rewrite their section of doc/runs.md: `make noise-split`, `make kick-table`, `make core-dc`,
 `make level-sweep`, `make rail-inject` and `make startup-settings`.
 
@@ -101,4 +101,5 @@ rewrite their section of doc/runs.md: `make noise-split`, `make kick-table`, `ma
 - doc/design_review.rst: the plan's review findings, with the run that covers each
 - doc/failures.md: design failures met so far, with cause and fix
 - doc/runs.md: the design-review runs, with their figures, corners and times
+- doc/layout.md: the drawn core, its checks and its extracted figures
 - doc/unit.md: the first cut's unit conveyor figures (the second cut's unit is measured by `make unit`)

@@ -235,3 +235,33 @@ HD3 is -9.4 dBc, so the core leaves its linear state there.
 1 mA into VCM1 at 1 MHz moves it by 463 mV at tt (449 to 489 mV over the corners), and B follows
 it within 1% (`make rail-inject`). At f0 the decoupling holds it to 2 to 9 mV. How far this moves f0
 and Q, which the plan's target names, is not measured by this run.
+
+## X capacitor too large for one MIM device
+
+Drawn as one 115 um plate, the Q conveyor's X capacitor broke the kit's limit of 5625 um2 for one MIM
+device (MIM.g, KLayout DRC of the first whole core, 2026-12-23). It is now four 57.5 um units in the
+schematic and the layout, with the same area and 0.1% more capacitance from the longer edge.
+
+## Extracted npn13G2 with self-heating on
+
+The first simulation of the extracted core stopped in its operating point with "The temperature
+limiting function received NaN" (tuning bench, tt, 2026-12-23). Magic's netlist gives every
+npn13G2 only nx, so self-heating is on where the schematic has selft=0. With selft=0 added to those
+lines the operating point converges. The fix belongs to the extraction and is open.
+
+## Drawn core near oscillation at |A| = 3
+
+On the extracted core at tt, Q rose from 4.16 to 6.67 at |A| = 0 and the pole at |A| = 3 came to
+the axis (Q measured as -401, f0 770.7 MHz against 855.5 MHz on the schematic), in the first array
+layout with B and L buses side by side (tuning bench, build/core_models.toml, 2026-12-23 15:33 UTC).
+The wiring adds about 370 fF on B and 240 fF on L, mostly outside the lead resistors, and 25 to
+43 fF on each follower output against the 6 to 10 fF that the schematic's wire loads assumed, so the
+loop lags more than the lead cancels. Giving B and L separate array gaps cut their mutual load from 95
+to 25 fF and left the rest. Two runs at |A| = 0 on copies of the extracted netlist split the causes
+(16:20 to 16:35 UTC): without the wiring capacitance of B and L, f0 is 215.2 MHz and Q 6.75; without
+that of the follower outputs and the fold nodes, f0 is 196.9 MHz and Q 4.88. B and L move f0, and
+the follower outputs, which run through three rows and two channels of each unit column, make the
+extra lag. Each follower output now runs on short Metal2 inside its row, which brings the units'
+E2 load from about 30 to 17 fF and Q at |A| = 0 from 7.38 to 5.97, and costs B and L some 70 fF of
+longer tracks (f0 185.9 MHz, 16:33 UTC). The rest of the fix is open: a tighter floor plan, then a
+lead checked on the extracted loads.
