@@ -495,8 +495,8 @@ proc draw_polagil_core {} {
     row_start up
     add res i1_rf rppd_w0p5_l78 1 78 I1_PD I1_PB
     add res i1_rs rppd_w0p5_l5p5 1 5.5 I1_D2 I1_D3
-    add res rb rppd_w14_l1p1 0 1.1 NCB VCM1
-    add res rl rppd_w4_l1p1 0 1.1 NCL VCMH
+    add res rb rppd_w14p66_l1p1 0 1.1 NCB VCM1
+    add res rl rppd_w4p19_l1p1 0 1.1 NCL VCMH
     add tap rt VSS
     row_end
 
