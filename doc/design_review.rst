@@ -138,28 +138,42 @@ doc/runs.md.
 
 - F1, F11, G1: the loop's inversion is made once, in INT1's diode stack and npn mirror; INT2 and the
   feedback units drive B straight from their npn collectors. The unit's Y-to-Z phase at 800 MHz is
-  -10.3 deg at tt (``make unit``). The tuning bench prints Q with its sign; run A gives Q from 3.44 to
-  5.37 at every setting and corner, all positive. Kicks at every setting and corner (``make
-  kick-table``, doc/runs.md) decay, with pole Q 3.4 to 5.4, except tt |A| = 3, whose operating
-  point did not finish in 10 minutes.
+  -9.3 to -11.7 deg over the corners (``make unit``, doc/unit.md). The tuning bench prints Q with its
+  sign; run B gives Q from 3.77 to 6.19 at every setting and corner, all positive, after three
+  recorded attempts on the lead (doc/failures.md). Kicks at every setting and corner (``make
+  kick-table``, doc/runs.md) decay, with pole Q 3.4 to 5.4; they ran before the last 4.5% change of
+  the lead resistors, and only tt |A| = 3 was run after it (``signoff sim ... kick --corner tt --at
+  acode=3``, 17:02 UTC: -582 /us, pole Q 4.55). The channel bench fails its run when the tone gain is
+  more than 3 dB off the AC gain; every channel run of run B passed that check.
 - F2: every feedback unit is the INT2 cell with its own slice bias and its own 50 uA B source, and no
-  enable switch sits in a mirror source. The tuning law is met at every corner (at most 3.57%, run A).
+  enable switch sits in a mirror source. The tuning law is met at every corner (at most 3.19%, run B).
   The DC run (``make core-dc``, doc/runs.md) gives every enabled unit INT2's current (56.2 to
   56.8 uA at tt), but each unit delivers -1.2 uA net into B, and the L-to-B transconductance is 0.9
-  to 4.2% under (1 + |A|)^2 with VCMH held, against 1%.
+  to 4.2% under (1 + |A|)^2 with VCMH held, against 1%. In mismatch the tuning law misses 6% in 9 of
+  48 runs (run B), which points at the DC offsets into B (doc/failures.md).
 - F3, F4: the Q slices damp with their npn outputs through a fold. The conductance at B grows 2.66,
   4.73 and 7.14 times for |A| = 1, 2, 3 at tt, against 1 + |A| within 3% (``make core-dc``). Noise
-  is 14.5 to 17.0 nV/rtHz at |A| = 3 (run A), unmet; by block (``make noise-split``) INT1 gives
-  two thirds of it and the feedback units a quarter.
-- F5, G4: vce_stress and lv_stress are unmet; the worst devices are in conv_in (run A).
+  is 14.4 to 16.9 nV/rtHz at |A| = 3 (run B), unmet; by block (``make noise-split``) INT1 gives
+  two thirds of it and the feedback units a quarter, so the output chain is no longer the problem.
+- F5, G4: vce_stress and lv_stress are unmet, with the worst devices in conv_in during the supply
+  ramp (run B). A precharge of the input port and a clamp on its input npn took conv_in's figures
+  to 1.22 V and 1.03 V in design runs, but broke the operating point at tt |A| = 3, so they are not
+  in this cut (doc/failures.md). Those runs also show INT1's mirror npn at 2.14 V.
 - F6, G3: the level sweep (``make level-sweep``) meets the large-signal budget at |A| = 3 at
   -40 dBm, and misses it at |A| = 0 (1.4 to 2.1 dB of compression, HD3 -24.6 to -27.6 dBc).
-- F7, F8, F9: no nodeset file is used; the operating point is found in every run of run A except the
-  ones listed in signoff/pending. The R10 injection (``make rail-inject``) shows VCM1 at 463 ohm and
-  VCMH at 121 to 503 ohm at 1 MHz, and 2 to 9 ohm at f0; its effect on f0 and Q is not measured.
-- F10: every bench includes benches/fixture.sp, and the peak and edges come from benches/peak.ngs,
-  sourced by the benches and their tests.
-- G2, G5: the power bench did not finish at tt, |A| = 3; the startup bench compares the tone gain
-  with the AC gain, and startup is met at five of six runs (run A). At settings 1 and 2 (``make
-  startup-settings``) it gives 25.4 to 30.0 dB at the three corners, with RFOUT quiet before the
-  stimulus.
+- F7, F8, F9: no nodeset file is used. Where gmin and source stepping fail, the fixture falls back
+  to ngspice's transient operating point with a supply ramp; signoff notes each bench where that
+  happened. Every nominal run of run B has an operating point. The R10 injection (``make
+  rail-inject``) shows VCM1 at 463 ohm and VCMH at 121 to 503 ohm at 1 MHz, and 2 to 9 ohm at f0;
+  its effect on f0 and Q is not measured.
+- F10: every bench includes benches/fixture.sp (the core bench benches/block_fixture.sp), and the
+  peak and edges come from benches/peak.ngs, sourced by the benches and their tests.
+- G2, G5: power is 24.2 mW at tt |A| = 3 (run B). The startup bench compares the tone gain with the
+  AC gain and checks that RFOUT is quiet before the stimulus; startup is met at every run of run B,
+  and at settings 1 and 2 (``make startup-settings``) it gives 25.4 to 30.0 dB at the three corners.
+- Drawn core: layout/core.tcl draws INT1, INT2, the feedback and Q conveyors, C_B and C_L in one
+  cell, with each feedback slice's unity and weighted units on a common centroid and C_B and C_L in
+  one common-centroid MIM array with dummies (doc/layout.md). It passes DRC and LVS in
+  signoff/polagil_core.toml, whose planted fault (a unit on the wrong slice's bias) LVS catches.
+  On the extraction the loop lags more than on the schematic, so signoff/polagil.toml still
+  simulates the schematic core.

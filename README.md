@@ -9,9 +9,12 @@ whole unit conveyors, 3, 8 and 15 of them for |A| = 1, 2 and 3, so that the loop
 (1 + |A|)^2. The damping rises with the setting through one Q slice per setting, which is what keeps Q
 constant instead of the bandwidth.
 
-This is the second cut, on SPICE schematics. It selects a channel at every setting and corner where
-its operating point is found, and its tuning law, base frequency and input match hold at every corner.
-The table below gives each row's figures, and signoff/pending lists every row that is not met.
+This is the second cut. Its leaves are SPICE schematics, and its core is also drawn in Magic, clean
+in DRC and LVS. It selects a channel at every setting and corner, its tuning law, base frequency, Q,
+step response, start-up, input match and power hold at every corner they name. A kick from its
+operating point decayed at every setting and corner (doc/runs.md, run before the last 4.5% change of
+the lead resistors, and at tt |A| = 3 after it). The table below gives each row's figures, and
+signoff/pending lists every row that is not met.
 
 ## Block diagram
 
@@ -48,31 +51,39 @@ gain steps as (1 + |A|)^2 exactly.
 
 ## Results
 
-Every figure comes from the schematic (the SPICE leaves with estimated wire loads), from run A:
-`signoff run signoff/polagil.toml` on this machine from 10:04 to 10:42 on 2026-12-23, on the
-design of this commit. "op" means the operating point was not found, so the run gave no figure.
+The figures of signoff/polagil.toml come from run B: `signoff run signoff/polagil.toml` on a clean
+clone of commit 0dcd9d6, from 17:15 to 17:45 UTC on 2026-12-23. They are simulated on the
+schematic (the SPICE leaves with estimated wire loads). The drawn core is not yet simulated in that
+configuration: on its extraction the loop lags more than on the schematic (doc/layout.md).
 
-| row | limit | tt | slow_cold | fast_hot | met | run |
+| row | limit | tt | slow_cold | fast_hot | met | netlist, run |
 |---|---|---|---|---|---|---|
-| channel_typical (dB), \|A\| = 0/1/2/3 | >= 15 | 20.2 / 27.1 / 27.1 / 28.4 | | | yes | A |
-| channel (dB), \|A\| = 0/1/2/3 | >= 15 | as above | 18.3 / 25.2 / 26.1 / 26.4 | op / 28.6 / 29.5 / 31.4 | no (op) | A |
-| tuning_law (%), \|A\| = 1/2/3 | <= 6 | 0.15 / 0.98 / 2.22 | 0.81 / 1.93 / 3.57 | 0.45 / 0.13 / 0.26 | yes | A |
-| tuning_law_mismatch (%), 16 samples | <= 6 | 20 of 48 runs op | | | no (op) | A |
-| f0_base (MHz) | 160 to 240 | 205.7 | 182.7 | 230.7 | yes | A |
-| q_range, \|A\| = 0/1/2/3 | 3.5 to 7 | 4.79 / 4.08 / 3.87 / 4.03 | 4.42 / 3.72 / 3.44 / 3.44 | 5.33 / 4.74 / 4.76 / 5.37 | no | A |
-| step_decays, \|A\| = 0/1/2/3 | <= 0.1 | 0.0042 / 0.0023 / 0.0019 / time-out | 0.0006 / 0.0003 / 0.0001 / 0.0006 | 0.0002 / 0.0001 / 0.0004 / 0.0005 | no (time-out) | A |
-| startup (dB), \|A\| = 0/3 | >= 15 | 20.4 / 28.9 | 18.4 / 28.0 | op / 31.8 | no (op) | A |
-| noise (nV/rtHz), \|A\| = 3 | <= 12 | 15.8 | 14.5 | 17.0 | no | A |
-| s11 (dB), worst of the four settings | >= 10 | 29.4 | 31.8 | 26.8 | yes | A |
-| power (mW), \|A\| = 3 | <= 32 | time-out | | | no (time-out) | A |
-| vce_stress (V), worst of the four settings | <= 1.5 | 2.67 | 2.50 | 2.61 | no | A |
-| lv_stress (V), worst of the four settings | <= 1.2 | 1.25 | 1.18 | 1.18 | no | A |
+| channel_typical (dB), \|A\| = 0/1/2/3 | >= 15 | 19.8 / 26.9 / 27.9 / 29.7 | | | yes | schematic, B |
+| channel (dB), \|A\| = 0/1/2/3 | >= 15 | as above | 18.1 / 25.0 / 26.9 / 28.5 | 21.2 / 28.0 / 30.5 / 32.7 | yes | schematic, B |
+| tuning_law (%), \|A\| = 1/2/3 | <= 6 | 0.10 / 0.84 / 1.84 | 0.78 / 1.79 / 3.19 | 0.21 / 0.01 / 0.20 | yes | schematic, B |
+| tuning_law_mismatch (%), 16 samples, \|A\| = 1 to 3 | <= 6 | 37 of 48 runs within 6%, 9 over (worst 14.2), 2 no value | | | no | schematic, B |
+| f0_base (MHz) | 160 to 240 | 205.6 | 182.8 | 229.8 | yes | schematic, B |
+| q_range, \|A\| = 0/1/2/3 | 3.5 to 7 | 4.99 / 4.36 / 4.24 / 4.58 | 4.60 / 3.97 / 3.77 / 3.88 | 5.31 / 5.07 / 5.25 / 6.19 | yes | schematic, B |
+| step_decays, \|A\| = 0/1/2/3 | <= 0.1 | 0.0042 / 0.0019 / 0.0017 / 0.0017 | 0.0006 / 0.0003 / 0.0001 / 0.0004 | 0.0002 / 0.0001 / 0.0004 / 0.0005 | yes | schematic, B |
+| startup (dB), \|A\| = 0/3 | >= 15 | 20.2 / 30.3 | 18.2 / 28.8 | 21.4 / 33.1 | yes | schematic, B |
+| noise (nV/rtHz), \|A\| = 3 | <= 12 | 15.7 | 14.4 | 16.9 | no | schematic, B |
+| s11 (dB), worst of the four settings | >= 10 | 29.4 | 31.8 | 26.7 | yes | schematic, B |
+| power (mW), \|A\| = 3 | <= 32 | 24.2 | | | yes | schematic, B |
+| vce_stress (V), worst of the four settings | <= 1.5 | 2.67 | 2.50 | 2.61 | no | schematic, B |
+| lv_stress (V), worst of the four settings | <= 1.2 | 1.25 | 1.18 | 1.18 | no | schematic, B |
+| core_tuning_law (%), \|A\| = 1/2/3 | <= 6 | 0.65 / 3.06 / none | none | 0.31 / 1.81 / none | no | extracted, C |
 
-The rows of the Verilog-A model, the logic and its flow are not built yet and have no figure.
-The power bench did not finish; the operating point of a design deck (not kept) gives 7.30 mA from
-VDD at tt, |A| = 3, which is 24.1 mW before the reference pins.
+The Q figures are signed, and every one is positive, so the filter is stable at every setting and
+corner on the schematic. The rows of the Verilog-A model, the logic and its flow are not built yet
+and have no figure. core_tuning_law is judged by signoff/polagil_core.toml on the extracted core,
+which runs with self-heating in its npn13G2 because the extraction drops selft=0 (signoff/pending);
+"none" means no figure within the bench's time limit. On the schematic the same row held at 2.94%
+worst before the integrating capacitors were split into MIM units.
 
-Run A took 38 minutes on this machine's 8 cores. The whole CI run (`bash .ci/run` on a clean clone of commit 87edb0b, empty HOME) took 37 minutes, from 12:15 to 12:53, and ended SIGNOFF OPEN with the planted fault caught.
+The drawn core (doc/layout.md) is 441 um by 437 um. It passes the kit's KLayout DRC with no error and
+matches its schematic in LVS (198 devices, 82 nets), and the planted layout fault is caught by LVS.
+
+Run B took 30.5 minutes on this machine's 8 cores.
 
 ## Commands
 
@@ -102,4 +113,4 @@ rewrite their section of doc/runs.md: `make noise-split`, `make kick-table`, `ma
 - doc/failures.md: design failures met so far, with cause and fix
 - doc/runs.md: the design-review runs, with their figures, corners and times
 - doc/layout.md: the drawn core, its checks and its extracted figures
-- doc/unit.md: the first cut's unit conveyor figures (the second cut's unit is measured by `make unit`)
+- doc/unit.md: the unit conveyor's figures at three corners (`make unit`)

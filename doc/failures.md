@@ -265,3 +265,27 @@ extra lag. Each follower output now runs on short Metal2 inside its row, which b
 E2 load from about 30 to 17 fF and Q at |A| = 0 from 7.38 to 5.97, and costs B and L some 70 fF of
 longer tracks (f0 185.9 MHz, 16:33 UTC). The rest of the fix is open: a tighter floor plan, then a
 lead checked on the extracted loads.
+
+## conv_in's power-up fix broke the operating point
+
+The 2.67 V VCE on conv_in's input npn comes from the power-up. Its bias node BASE_DRIVE carries 2 pF
+fed by 20 uA and is still near 0 V when VDD reaches 3.3 V, so nothing drives RFIN, the 1 nF port
+coupling holds it at 0 V, and Q3's collector rises with the supply under its cascode. Once the
+followers come up, Q3 charges the 1 nF through the lv mirror, which gives the 1.25 V on the mirror
+diodes. A design branch added an hv NMOS follower (200/0.45 um) that charges RFIN while VDD ramps,
+its gate kicked up through 3 pF from VDD and held one replica VGS over VREF_IN, and an hv NMOS diode
+(2/0.45 um) from Q3's collector to RFIN that holds its VCE near 1.1 V until Q3 has its bias. In the
+stress bench at every corner and setting the worst conv_in figures fell to 1.22 V VCE and 1.03 V on
+the lv devices (16:45 to 16:55 UTC, schematic), and S11 at tt went from 29.4 to 27.3 dB. But the
+channel bench at tt |A| = 3 then found no operating point, so the change is not in this cut. Those
+stress runs also show the next limits in INT1: its mirror npn onto L (xi1.xqm) at 2.14 V, with no
+cascode, and its output npn (xi1.xq3) at 1.67 V at slow_cold. They also show the stress transient
+ending with L near 2.05 V against 0.84 V at the operating point, so the core may have a second
+state after power-up, and the -25 dBm burst starting at 450 ns, before RFIN has settled.
+
+## Extracted runs hold the bench for long
+
+The extracted core's npn13G2 run with self-heating (above), so every extracted core run falls back
+to the transient operating point. At |A| = 3 and at slow_cold none finished within the core bench's
+time limit (signoff run of signoff/polagil_core.toml, 17:52 UTC), and at tt |A| = 2 the law error
+was 3.06% and Q 5.95 against 4.24 on the schematic.
