@@ -288,4 +288,4 @@ state after power-up, and the -25 dBm burst starting at 450 ns, before RFIN has 
 The extracted core's npn13G2 run with self-heating (above), so every extracted core run falls back
 to the transient operating point. At |A| = 3 and at slow_cold none finished within the core bench's
 time limit (signoff run of signoff/polagil_core.toml, 17:52 UTC), and at tt |A| = 2 the law error
-was 3.06% and Q 5.95 against 4.24 on the schematic.
+was 3.06% with a Q of 5.95 on the core bench.
