@@ -71,19 +71,25 @@ configuration: on its extraction the loop lags more than on the schematic (doc/l
 | power (mW), \|A\| = 3 | <= 32 | 24.2 | | | yes | schematic, B |
 | vce_stress (V), worst of the four settings | <= 1.5 | 2.67 | 2.50 | 2.61 | no | schematic, B |
 | lv_stress (V), worst of the four settings | <= 1.2 | 1.25 | 1.18 | 1.18 | no | schematic, B |
-| core_tuning_law (%), \|A\| = 1/2/3 | <= 6 | 0.65 / 3.06 / none | none | 0.31 / 1.81 / none | no | extracted, C |
+| core_tuning_law (%), \|A\| = 1/2/3 | <= 6 | 0.65 / 3.06 / none | none | 0.31 / 1.81 / none | no | extracted core, bias schematic, C |
 
 The Q figures are signed, and every one is positive, so the filter is stable at every setting and
 corner on the schematic. The rows of the Verilog-A model, the logic and its flow are not built yet
-and have no figure. core_tuning_law is judged by signoff/polagil_core.toml on the extracted core,
-which runs with self-heating in its npn13G2 because the extraction drops selft=0 (signoff/pending);
-"none" means no figure within the bench's time limit. On the schematic the same row held at 2.94%
+and have no figure. core_tuning_law is judged by signoff/polagil_core.toml on the extracted core
+with the bias cell's schematic (run C, below). The extracted npn13G2 run with self-heating because
+the extraction drops selft=0 (signoff/pending), and "none" means no figure within the bench's time
+limit. On the schematic the same row held at 2.94%
 worst before the integrating capacitors were split into MIM units.
 
 The drawn core (doc/layout.md) is 441 um by 437 um. It passes the kit's KLayout DRC with no error and
 matches its schematic in LVS (198 devices, 82 nets), and the planted layout fault is caught by LVS.
 
-Run B took 30.5 minutes on this machine's 8 cores.
+Run B took 30.5 minutes on this machine's 8 cores. Run C is the whole CI run (`bash .ci/run` on a
+clean clone of commit ef36c29, with an empty HOME), started at 18:02 UTC; it took 30 minutes 49
+seconds as measured by `time`. Its polagil.toml run gave the figures of run B again and ended
+SIGNOFF OPEN with the planted fault caught. Its polagil_core.toml run passed DRC, LVS, extraction
+and the layout fault, and ended SIGNOFF FAIL because the pending list lacked the core row's
+schematic item. That item was added, and the CI run was started again on commit 353c934 (run D).
 
 ## Commands
 
