@@ -89,7 +89,9 @@ clean clone of commit ef36c29, with an empty HOME), started at 18:02 UTC; it too
 seconds as measured by `time`. Its polagil.toml run gave the figures of run B again and ended
 SIGNOFF OPEN with the planted fault caught. Its polagil_core.toml run passed DRC, LVS, extraction
 and the layout fault, and ended SIGNOFF FAIL because the pending list lacked the core row's
-schematic item. That item was added, and the CI run was started again on commit 353c934 (run D).
+schematic item. That item was added, and the whole CI was run again on a clean clone of commit 353c934 with an empty
+HOME (run D, 29 minutes 17 seconds by `time`). It passed its 86 tests and ended SIGNOFF OPEN on
+both configurations, with the planted circuit fault and the layout fault caught, and exit status 0.
 
 ## Commands
 
