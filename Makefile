@@ -41,15 +41,6 @@ unit: netlists
 		signoff sim $(CONFIG) unit --corner $$corner --out build/unit/unit_$$corner; \
 	done
 
-# The core's analog configuration takes one schematic file, so the core's SPICE hierarchy and its
-# leaf cells are written into build/polagil_core.spice.
-CORE_LEAVES := $(patsubst %,cells/%.spice,polagil_conv_int polagil_conv_int1 polagil_slice_bias \
-	polagil_conv_qslice polagil_conv_fold polagil_conv_ofold)
-
-build/polagil_core.spice: spice/polagil_core.sp spice/polagil_conv_fb.sp spice/polagil_conv_q.sp \
-		$(CORE_LEAVES) scripts/onefile.tcl
-	tclsh scripts/onefile.tcl $@ spice/polagil_core.sp $(CORE_LEAVES)
-
 # conv_in's output and conv_out's input seen from the core, for benches/core_ports.sp
 ports: netlists
 	rm -rf build/runs/ports
