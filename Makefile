@@ -118,7 +118,7 @@ DRAWN_SOURCES := $(foreach leaf,$(DRAWN_LEAVES),cells/polagil_$(leaf).spice) \
 	spice/polagil_conv_fb.sp spice/polagil_conv_q.sp spice/polagil_core.sp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/polagil_core.gds build/layout/polagil_core.spice
+layout: build/layout/polagil_core.gds build/layout/polagil_core.spice build/layout/polagil_core_extracted.spice
 
 build/layout/kit_cells.gds: layout/kit_cells.py
 	mkdir -p build/layout
@@ -132,3 +132,13 @@ build/layout/polagil_core.spice: $(DRAWN_SOURCES)
 	mkdir -p build/layout
 	{ echo "* polagil_core with its children, for LVS"; \
 	  for file in $(DRAWN_SOURCES); do grep -v -i -e '^\.include' -e 'cparasitic' $$file; done; } > $@
+
+# The extracted core that both configurations simulate: Magic's netlist as `signoff extract`
+# writes it, with selft=0 on every npn13G2, the setting that every schematic leaf gives them.
+# Magic's netlist carries only nx, so its npn would run with self-heating, unlike the schematic.
+build/layout/polagil_core_extracted.spice: build/layout/polagil_core.gds build/layout/polagil_core.spice
+	signoff extract signoff/polagil_core.toml polagil_core -D core_extracted=
+	sed -E 's/^(X[^ ]* .* npn13g2 .*[^ ])[ ]*$$/\1 selft=0/I' build/extracted/polagil_core.spice > $@
+	test "$$(grep -ci ' npn13g2 ' $@)" -gt 0
+	test "$$(grep -i ' npn13g2 ' $@ | grep -vc 'selft=0')" -eq 0
+

@@ -348,12 +348,14 @@ proc label_ports {} {
     }
 }
 
-# C_B and C_L: 37 and 12 units of 7.23 um in a 7 x 7 common-centroid block, with a ring
-# of dummies whose plates are both on VSS. Each gap between unit rows carries one TopMetal2
+# C_B and C_L: 33 and 10 units of 7.23 um in a 7 x 7 common-centroid block, with a ring
+# of dummies whose plates are both on VSS and six more inside, in point-symmetric pairs, where
+# units were taken out to make room for the wiring's own load on B and L. Each gap between unit rows carries one TopMetal2
 # bus, B and L in turn, so the two nodes never run side by side; a unit reaches the bus of its
 # node in the gap above or below its row. Metal4 buses take the bottom plates (NCB, NCL, VSS)
 # in every gap, and collectors on the left bring all five to pins under the array.
-set cap_l_places {{3 2} {-3 -2} {3 -2} {-3 2} {1 3} {-1 -3} {-1 3} {1 -3} {2 0} {-2 0} {0 1} {0 -1}}
+set cap_l_places {{3 2} {-3 -2} {3 -2} {-3 2} {1 3} {-1 -3} {-1 3} {1 -3} {2 0} {-2 0}}
+set cap_dummy_places {{3 3} {-3 -3} {3 -3} {-3 3} {0 3} {0 -3}}
 
 proc cap_array {name x0 y0} {
     set pitch_x 10.0
@@ -378,14 +380,15 @@ proc cap_array {name x0 y0} {
             set x [expr {$ox + $i * $pitch_x}]
             place cmim_7p23 ${name}_${i}_$j $x $yb
             set xt [expr {$x + 3.615}]
-            if {$i == 0 || $j == 0 || $i == 8 || $j == 8} {
+            set place [list [expr {$i - 4}] [expr {$j - 4}]]
+            if {$i == 0 || $j == 0 || $i == 8 || $j == 8 || [lsearch -exact $::cap_dummy_places $place] >= 0} {
                 rect metal6 [expr {$xt - 1.0}] [expr {$yb - 2.2}] [expr {$xt + 1.0}] [expr {$yb + 1.0}]
                 rect metal5 [expr {$x + 2.6}] [expr {$yb - 4.3}] [expr {$x + 6.6}] [expr {$yb - 0.5}]
                 via via5 $xt [expr {$yb - 1.5}] 1.0 1.0
                 via via4 [expr {$x + 6.2}] [expr {$yb - 4.0}] 0.3 0.3
                 continue
             }
-            set kind [expr {[lsearch -exact $::cap_l_places [list [expr {$i - 4}] [expr {$j - 4}]]] >= 0 ? "L" : "B"}]
+            set kind [expr {[lsearch -exact $::cap_l_places $place] >= 0 ? "L" : "B"}]
             dict incr count $kind
             # gap j holds B when j is even
             if {($j % 2 == 0) == ($kind eq "B")} {
@@ -405,7 +408,7 @@ proc cap_array {name x0 y0} {
             via via4 [expr {$x + 6.2}] [expr {$yb - $depth}] 0.3 0.3
         }
     }
-    if {[dict get $count B] != 37 || [dict get $count L] != 12} {error "cap array holds $count"}
+    if {[dict get $count B] != 33 || [dict get $count L] != 10} {error "cap array holds $count"}
 
     # top plate buses, only as long as their units need
     dict for {gap xr} $reach {
@@ -495,7 +498,7 @@ proc draw_polagil_core {} {
     row_start up
     add res i1_rf rppd_w0p5_l78 1 78 I1_PD I1_PB
     add res i1_rs rppd_w0p5_l5p5 1 5.5 I1_D2 I1_D3
-    add res rb rppd_w14p66_l1p1 0 1.1 NCB VCM1
+    add res rb rppd_w8_l1p1 0 1.1 NCB VCM1
     add res rl rppd_w4p19_l1p1 0 1.1 NCL VCMH
     add tap rt VSS
     row_end

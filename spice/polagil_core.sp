@@ -23,9 +23,13 @@ XFB L VCMH B B IB_S1 IB_S2 IB_S3 EN0 EN1 EN2 VDD VSS polagil_conv_fb
 XQ B B OUT VCM1 IB_Q0 IB_Q1 IB_Q2 IB_Q3 EN0 EN1 EN2 VDD VSS polagil_conv_q
 
 * integrating capacitors with their lead resistors
-* The series rppd puts a zero near 2 GHz that cancels the conveyors' lag at every setting.
-* C_B and C_L as equal MIM units of one common-centroid array, 37 and 12 of them
-* 7.23 um units give 2.944 pF and 0.955 pF, within 0.3% of the single plates they replace.
+* C_B and C_L as equal 7.23 um MIM units of one common-centroid array, 33 and 10 of them
+* (2.63 pF and 0.80 pF): the drawn wiring adds about 0.43 pF on B and 0.28 pF on L, so
+* the extracted nodes carry about what 37 and 12 units gave the schematic's f0.
+* The series rppd put zeros near 1.7 GHz (RB, about 36 ohm) and 2.9 GHz (RL, about 68 ohm)
+* against the conveyors' lag. RB was narrowed from 14.66 um for the extracted follower outputs'
+* load: in tuning runs of the extracted core, lead on B lowered Q at |A| = 3 more per percent of
+* tuning-law error than lead on L did.
 XCB1 B NCB cap_cmim w=7.23u l=7.23u m=1
 XCB2 B NCB cap_cmim w=7.23u l=7.23u m=1
 XCB3 B NCB cap_cmim w=7.23u l=7.23u m=1
@@ -59,11 +63,7 @@ XCB30 B NCB cap_cmim w=7.23u l=7.23u m=1
 XCB31 B NCB cap_cmim w=7.23u l=7.23u m=1
 XCB32 B NCB cap_cmim w=7.23u l=7.23u m=1
 XCB33 B NCB cap_cmim w=7.23u l=7.23u m=1
-XCB34 B NCB cap_cmim w=7.23u l=7.23u m=1
-XCB35 B NCB cap_cmim w=7.23u l=7.23u m=1
-XCB36 B NCB cap_cmim w=7.23u l=7.23u m=1
-XCB37 B NCB cap_cmim w=7.23u l=7.23u m=1
-XRB NCB VCM1 VSS rppd w=14.66u l=1.1u m=1 b=0
+XRB NCB VCM1 VSS rppd w=8u l=1.1u m=1 b=0
 XCL1 L NCL cap_cmim w=7.23u l=7.23u m=1
 XCL2 L NCL cap_cmim w=7.23u l=7.23u m=1
 XCL3 L NCL cap_cmim w=7.23u l=7.23u m=1
@@ -74,7 +74,5 @@ XCL7 L NCL cap_cmim w=7.23u l=7.23u m=1
 XCL8 L NCL cap_cmim w=7.23u l=7.23u m=1
 XCL9 L NCL cap_cmim w=7.23u l=7.23u m=1
 XCL10 L NCL cap_cmim w=7.23u l=7.23u m=1
-XCL11 L NCL cap_cmim w=7.23u l=7.23u m=1
-XCL12 L NCL cap_cmim w=7.23u l=7.23u m=1
 XRL NCL VCMH VSS rppd w=4.19u l=1.1u m=1 b=0
 .ends polagil_core
