@@ -158,6 +158,13 @@ proc res {name cell long length n1 n2 x0 y0} {
     }
     m1_pin {*}$p1
     m1_pin {*}$p2
+    # rsil's contact strips are 0.26 um wide, under Via1's end-cap enclosure (V1.c1)
+    if {[string match rsil* $cell]} {
+        foreach p [list $p1 $p2] {
+            lassign $p px py
+            rect metal1 [expr {$px - 0.2}] [expr {$py - 0.2}] [expr {$px + 0.2}] [expr {$py + 0.2}]
+        }
+    }
     return [list $bb [list [list $n1 {*}$p1 m2] [list $n2 {*}$p2 m2]]]
 }
 
@@ -498,7 +505,7 @@ proc draw_polagil_core {} {
     row_start up
     add res i1_rf rppd_w0p5_l78 1 78 I1_PD I1_PB
     add res i1_rs rppd_w0p5_l5p5 1 5.5 I1_D2 I1_D3
-    add res rb rppd_w8_l1p1 0 1.1 NCB VCM1
+    add res rb rsil_w2_l11p4 1 11.4 NCB VCM1
     add res rl rppd_w4p19_l1p1 0 1.1 NCL VCMH
     add tap rt VSS
     row_end

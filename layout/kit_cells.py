@@ -1,4 +1,4 @@
-# Kit PCells that Magic reads as they are: npn13G2, rppd, rhigh and cap_cmim
+# Kit PCells that Magic reads as they are: npn13G2, rppd, rsil, rhigh and cap_cmim
 import os
 import sys
 
@@ -21,7 +21,7 @@ cells = [
     ('npn13G2_x2', 'npn13G2', {'Nx': 2}, 0),
     ('rppd_w0p5_l78', 'rppd', {'w': um(0.5), 'l': um(78), 'b': 0}, 1),
     ('rppd_w0p5_l5p5', 'rppd', {'w': um(0.5), 'l': um(5.5), 'b': 0}, 1),
-    ('rppd_w8_l1p1', 'rppd', {'w': um(8), 'l': um(1.1), 'b': 0}, 0),
+    ('rsil_w2_l11p4', 'rsil', {'w': um(2), 'l': um(11.4), 'b': 0}, 1),
     ('rppd_w4p19_l1p1', 'rppd', {'w': um(4.19), 'l': um(1.1), 'b': 0}, 0),
     ('rhigh_w0p5_l200', 'rhigh', {'w': um(0.5), 'l': um(200), 'b': 0}, 1),
 ]

@@ -26,10 +26,13 @@ XQ B B OUT VCM1 IB_Q0 IB_Q1 IB_Q2 IB_Q3 EN0 EN1 EN2 VDD VSS polagil_conv_q
 * C_B and C_L as equal 7.23 um MIM units of one common-centroid array, 33 and 10 of them
 * (2.63 pF and 0.80 pF): the drawn wiring adds about 0.43 pF on B and 0.28 pF on L, so
 * the extracted nodes carry about what 37 and 12 units gave the schematic's f0.
-* The series rppd put zeros near 1.7 GHz (RB, about 36 ohm) and 2.9 GHz (RL, about 68 ohm)
-* against the conveyors' lag. RB was narrowed from 14.66 um for the extracted follower outputs'
-* load: in tuning runs of the extracted core, lead on B lowered Q at |A| = 3 more per percent of
-* tuning-law error than lead on L did.
+* The series resistors put zeros near 1.4 GHz (RB, 44 ohm at tt) and 2.4 GHz (RL, 85 ohm)
+* against the conveyors' lag. RB is silicided poly (rsil), whose resistance rises with
+* temperature as the conveyors' lag does: 44.0 ohm at tt, 39.3 at slow_cold and 45.4 at
+* fast_hot (ngspice op), where an rppd of the same value at tt gives 44.5, 48.2 and 40.8 ohm
+* and over-cancelled the lag at slow_cold while it under-cancelled it at fast_hot. RB carries
+* most of the lead: in tuning runs of the extracted core, lead on B lowered Q at |A| = 3 more
+* per percent of tuning-law error than lead on L did.
 XCB1 B NCB cap_cmim w=7.23u l=7.23u m=1
 XCB2 B NCB cap_cmim w=7.23u l=7.23u m=1
 XCB3 B NCB cap_cmim w=7.23u l=7.23u m=1
@@ -63,7 +66,7 @@ XCB30 B NCB cap_cmim w=7.23u l=7.23u m=1
 XCB31 B NCB cap_cmim w=7.23u l=7.23u m=1
 XCB32 B NCB cap_cmim w=7.23u l=7.23u m=1
 XCB33 B NCB cap_cmim w=7.23u l=7.23u m=1
-XRB NCB VCM1 VSS rppd w=8u l=1.1u m=1 b=0
+XRB NCB VCM1 VSS rsil w=2u l=11.4u m=1 b=0
 XCL1 L NCL cap_cmim w=7.23u l=7.23u m=1
 XCL2 L NCL cap_cmim w=7.23u l=7.23u m=1
 XCL3 L NCL cap_cmim w=7.23u l=7.23u m=1

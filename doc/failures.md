@@ -247,7 +247,9 @@ schematic and the layout, with the same area and 0.1% more capacitance from the 
 The first simulation of the extracted core stopped in its operating point with "The temperature
 limiting function received NaN" (tuning bench, tt, 2026-12-23). Magic's netlist gives every
 npn13G2 only nx, so self-heating is on where the schematic has selft=0. With selft=0 added to those
-lines the operating point converges. The fix belongs to the extraction and is open.
+lines the operating point converges. Fix: the Makefile now writes the extracted core that both
+configurations simulate (build/layout/polagil_core_extracted.spice) as Magic's netlist from
+`signoff extract` with selft=0 on every npn13G2, and sets it as the cell's `extracted` netlist.
 
 ## Drawn core near oscillation at |A| = 3
 
@@ -289,3 +291,43 @@ The extracted core's npn13G2 run with self-heating (above), so every extracted c
 to the transient operating point. At |A| = 3 and at slow_cold none finished within the core bench's
 time limit (signoff run of signoff/polagil_core.toml, 17:52 UTC), and at tt |A| = 2 the law error
 was 3.06% with a Q of 5.95 on the core bench.
+
+## Extracted core: Q at |A| = 3 against the tuning law
+
+Runs of the tuning bench (`signoff sim --samples 0 ... tuning --at acode=0,3`) on Magic's netlist
+of the drawn core with selft=0, and on copies of it edited in the same way as the schematic, before
+the capacitor and lead change landed (2026-12-23 20:25 to 21:20 UTC). Figures are f0 in MHz, Q at
+|A| = 0 and |A| = 3, and the law error at |A| = 3.
+
+- The drawn core as it stood (C_B 37 units, C_L 12, RB 14.66 um, RL 4.19 um), tt: f0 185.9 and
+  766.0, Q 6.21 and 9.14, law 3.04%. The wiring loads B and L, so f0 at |A| = 0 sat 10% under
+  the schematic's 205.6 MHz.
+- C_B 33 and C_L 10 units with the same lead: f0 206.9 at tt, but Q at |A| = 3 was 153 at tt,
+  26.7 at slow_cold and -28.2 at fast_hot (a growing pole), law 0.90, 2.52 and 1.29%.
+- Capacitance taken out of copies by node group, tt, |A| = 3 (Q 9.14 with all of it): the unit
+  follower outputs' gave Q 4.61, INT1's diode stack nodes' 4.93, INT1's follower output's 6.37,
+  the Q slices' follower outputs' 7.84, the lead resistors' plate nodes' 7.69, VCM1's and
+  VCMH's 8.04; B's and L's left Q at 9.56 and moved f0 to 924.9 MHz (law 6.0%).
+
+Attempt 1, the lead (eleven RB and RL widths with C_B 33 and C_L 10, tt). Every step that brought
+Q at |A| = 3 down raised f0 at |A| = 3 against |A| = 0: RB 8 um and RL 4.19 um gave Q 5.31 and
+6.11 with a law error of 5.63%; 7 and 5 um, 5.08 and 5.64 with 6.56%; 6 and 6 um, 4.71 and 5.08
+with 8.68%; 10 and 3.2 um, 5.52 and 7.09 with 5.46%; a lead moved onto RL (14.66 and 2.5 um) gave
+Q 12.7 with 5.93%. RB 8 um and RL 4.19 um at the other corners: fast_hot Q 6.20 and 9.98, law
+2.66%; slow_cold Q 4.73 and 4.75, law 7.96%. This is the landed design.
+
+Attempt 2, less lag at its source: the sixteen units' follower current doubled (their E2 source,
+XMP2, at l = 0.5 um), with the original lead: tt Q 6.47 and 11.6, law 5.25%; slow_cold 5.81 and
+8.40, law 6.64%; fast_hot |A| = 3 gave no peak inside the bench's 50 MHz to 3 GHz sweep.
+
+Attempt 3, the units' and INT1's follower currents doubled: slow_cold Q 5.14 and 5.47 with a law
+error of 9.12%; tt and fast_hot at |A| = 3 gave no peak inside the sweep.
+
+In all three, a lower Q at |A| = 3 came with a higher f0 there, by about one point of law error
+for each 0.03 added to 1/Q, and the corners spread the lag further: at one lead, fast_hot needs
+about 0.14 more on 1/Q than slow_cold. So no rppd lead meets Q at most 7 at fast_hot and the law
+within 6% at slow_cold at once. The landed design keeps the filter stable at every setting and
+corner and leaves q_range at fast_hot and tuning_law at slow_cold (|A| = 3) to the full run's
+figures (README). What is left to try: less capacitance on the unit follower outputs in the
+drawing (their 17 fF of wiring), and a lead whose resistance tracks the conveyors' lag over
+temperature (rsil rises with temperature, rppd hardly moves).
