@@ -314,7 +314,9 @@ Q at |A| = 3 down raised f0 at |A| = 3 against |A| = 0: RB 8 um and RL 4.19 um g
 6.11 with a law error of 5.63%; 7 and 5 um, 5.08 and 5.64 with 6.56%; 6 and 6 um, 4.71 and 5.08
 with 8.68%; 10 and 3.2 um, 5.52 and 7.09 with 5.46%; a lead moved onto RL (14.66 and 2.5 um) gave
 Q 12.7 with 5.93%. RB 8 um and RL 4.19 um at the other corners: fast_hot Q 6.20 and 9.98, law
-2.66%; slow_cold Q 4.73 and 4.75, law 7.96%. This is the landed design.
+2.66%; slow_cold Q 4.73 and 4.75, law 7.96%. The core bench on that design (signoff run of
+signoff/polagil_core.toml, 21:27 UTC) gave core_tuning_law 1.08, 3.76 and 5.81% at tt, 0.47,
+2.19 and 2.81% at fast_hot and 1.72, 5.08 and 8.10% at slow_cold for |A| = 1, 2 and 3.
 
 Attempt 2, less lag at its source: the sixteen units' follower current doubled (their E2 source,
 XMP2, at l = 0.5 um), with the original lead: tt Q 6.47 and 11.6, law 5.25%; slow_cold 5.81 and
@@ -326,8 +328,22 @@ error of 9.12%; tt and fast_hot at |A| = 3 gave no peak inside the sweep.
 In all three, a lower Q at |A| = 3 came with a higher f0 there, by about one point of law error
 for each 0.03 added to 1/Q, and the corners spread the lag further: at one lead, fast_hot needs
 about 0.14 more on 1/Q than slow_cold. So no rppd lead meets Q at most 7 at fast_hot and the law
-within 6% at slow_cold at once. The landed design keeps the filter stable at every setting and
-corner and leaves q_range at fast_hot and tuning_law at slow_cold (|A| = 3) to the full run's
-figures (README). What is left to try: less capacitance on the unit follower outputs in the
-drawing (their 17 fF of wiring), and a lead whose resistance tracks the conveyors' lag over
-temperature (rsil rises with temperature, rppd hardly moves).
+within 6% at slow_cold at once: rppd's resistance falls 8% at fast_hot and rises 8% at slow_cold
+(ngspice op, 8 um by 1.1 um), against the lag, which grows with temperature.
+
+Attempt 4, a lead that follows the lag: RB in silicided poly (rsil, +3100 ppm/K), 2 um by
+11.4 um (44.0 ohm at tt, 39.3 at slow_cold, 45.4 at fast_hot), RL kept in rppd (21:30 to 21:45
+UTC, copies as above, C_B 33 and C_L 10 units):
+
+| RB | RL | tt Q (0, 3), law | fast_hot Q (0, 3), law | slow_cold Q (0, 3), law |
+|---|---|---|---|---|
+| rsil 2 x 11.4 um | rppd 4.19 um | 5.31, 6.41, 5.62% | 5.71, 7.98, 4.00% | 5.34, 7.16, 5.57% |
+| rsil 2 x 11.4 um | rsil 1 x 10.8 um | 5.35, 6.55, 5.50% | 5.53, 7.16, 4.58% | 5.72, 9.58, 4.21% |
+| rsil 2 x 13.1 um | rppd 4.19 um | Q(1) 3.65, Q(3) 5.11, 7.42% | Q(1) 3.90, Q(3) 6.21, 5.75% | Q(1) 3.89, Q(3) 5.54, 7.03% |
+| rsil 2 x 13.1 um | rppd 6 um | Q(1) 4.20, Q(3) 7.09, 5.63% | no figure (stopped) | Q(1) 4.59, Q(3) 8.22, 5.00% |
+
+The first row is the landed design: it holds the law within 6% at all three corners and leaves Q
+at |A| = 3 at 7.98 at fast_hot and 7.16 at slow_cold, over the window's 7. More lead brings that Q
+in but takes the law at tt and slow_cold past 6% (third row). What is left to try: less
+capacitance on the unit follower outputs in the drawing (their 17 fF of wiring), which lowers the
+lag that the lead must cancel, and with it the law error that the lead brings.

@@ -3,16 +3,16 @@
 The core (polagil_core: INT1, INT2, the feedback and Q conveyors, C_B and C_L) is drawn by one Magic
 script, layout/core.tcl, into one layout cell. `make layout` writes build/layout/polagil_core.gds and
 the core's schematic as one deck (build/layout/polagil_core.spice) for LVS. The MOS devices come from
-Magic's own IHP generator; npn13G2, rppd, rhigh and cap_cmim are the kit's KLayout PCells, written
+Magic's own IHP generator; npn13G2, rppd, rsil, rhigh and cap_cmim are the kit's KLayout PCells, written
 by layout/kit_cells.py and read into Magic with `gds readonly true`, so their layers reach the GDS
 unchanged. Every device keeps the schematic's size.
 
 ![Drawn core](polagil_core_layout.png)
 
 The picture is made by `$PYTHON_EXE layout/core_png.py build/layout/polagil_core.gds
-doc/polagil_core_layout.png` from the layout at commit "Core layout: follower outputs on short
-Metal2 within their row, one row per unit group" (2026-12-23 16:36 UTC). The core measures
-441 x 437 um.
+doc/polagil_core_layout.png` from the layout at commit "Lead on B in rsil, whose resistance
+follows the conveyors' lag over temperature". The core measures 441 x 438 um (193,190 um2 as
+signoff prints it).
 
 ## Floor plan
 
@@ -38,19 +38,28 @@ The unit columns run, left to right, 1W 2W 2W 3W 3W 3W 1U 3U 2U 3W 3W 3W 1W I2 2
 slice, U its unity unit and W a weighted unit, and I2 is INT2. Each slice's weighted units pair off
 about its unity unit, so its Z1 and ZW outputs share a centroid in both rows.
 
-C_B and C_L are 37 and 12 units of 7.23 um cap_cmim in a 7 x 7 block whose C_L units sit in
-point-symmetric pairs about the centre, inside a ring of 32 dummies with both plates on VSS. Each gap
-between unit rows holds one TopMetal2 bus, B and L in turn, so the two nodes never run side by side,
-and Metal4 buses for the bottom plates. The schematic carries the same 49 units (w = l = 7.23 um):
-2.944 pF and 0.955 pF against 2.938 pF and 0.957 pF for the single plates they replaced (ngspice AC
-at 1 MHz, tt, build/capcheck/caps.sp).
+C_B and C_L are 33 and 10 units of 7.23 um cap_cmim in a 7 x 7 block. The C_L units and six
+dummy units inside the block sit in point-symmetric pairs about the centre, and a ring of 32 more
+dummies surrounds it. Every dummy has both plates on VSS. Each gap between unit rows holds one
+TopMetal2 bus, B and L in turn, so the two nodes never run side by side, and Metal4 buses for the
+bottom plates. The block first held 37 and 12 units, the schematic's values. The drawn wiring adds
+about 0.43 pF on B and 0.28 pF on L, mostly the fringe of the array's TopMetal plates and buses and
+of the Metal4 tracks, which put f0 at |A| = 0 10% under the schematic's. Four units of C_B and two
+of C_L became dummies for it (doc/failures.md, "Extracted core: Q at |A| = 3 against the tuning
+law").
+
+The lead resistor of C_B (RB) is a 2 um by 11.4 um rsil, turned along x in the resistor rows, with
+a Metal1 pad under each Via1 because rsil's contact strips are narrower than Via1's end-cap
+enclosure. RL stays a 4.19 um by 1.1 um rppd.
 
 ## Checks
 
 `signoff run signoff/polagil_core.toml --only drawn` passes DRC (the kit's KLayout deck, density and
-antenna rules aside), LVS (198 devices and 82 nets on each side after merging) and pex. The planted
+antenna rules aside), LVS (198 devices and 82 nets on each side after merging, netgen: "Circuits
+match uniquely") and pex. The planted
 fault tests/faults/core_unit_wrong_slice.patch moves slice 1's unity unit onto slice 2's bias line,
-and LVS catches it (`signoff run signoff/polagil_core.toml --only faults`).
+and LVS catches it (`signoff run signoff/polagil_core.toml --only faults`). The fault's build
+redraws the layout and the LVS deck alone, because the extraction stops at the mismatch.
 
 ## Extracted core at tt
 
