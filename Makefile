@@ -118,7 +118,8 @@ DRAWN_SOURCES := $(foreach leaf,$(DRAWN_LEAVES),cells/polagil_$(leaf).spice) \
 	spice/polagil_conv_fb.sp spice/polagil_conv_q.sp spice/polagil_core.sp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/polagil_core.gds build/layout/polagil_core.spice build/layout/polagil_core_extracted.spice
+layout: build/layout/polagil_core.gds build/layout/polagil_core.spice build/layout/polagil_core_extracted.spice \
+	build/layout/polagil_bias.gds
 
 build/layout/kit_cells.gds: layout/kit_cells.py
 	mkdir -p build/layout
@@ -126,6 +127,10 @@ build/layout/kit_cells.gds: layout/kit_cells.py
 
 build/layout/polagil_core.gds: layout/core.tcl build/layout/kit_cells.gds
 	$(MAGIC) layout/core.tcl > build/layout/core.log
+	test -s $@
+
+build/layout/polagil_bias.gds: layout/core.tcl build/layout/kit_cells.gds
+	CORE_CELL=polagil_bias $(MAGIC) layout/core.tcl > build/layout/bias.log
 	test -s $@
 
 build/layout/polagil_core.spice: $(DRAWN_SOURCES)

@@ -42,9 +42,10 @@ XQR1 K1 K1 VSS VSS npn13G2 Nx=1 selft=0
 * from following X up into a state with L at VSS.
 XMK1 VSS G1 VCM1 VCM1 sg13_hv_pmos w=320u l=0.45u ng=32 m=1 as=56.1p ad=56.1p ps=341u pd=341u
 XMU1 VCM1 PM VDD VDD sg13_hv_pmos w=20u l=2u ng=2 m=1 as=5.1p ad=5.1p ps=26.7u pd=26.7u
-XCV1A VCM1 VSS cap_cmim w=150u l=150u m=1
-XCV1B VCM1 VSS cap_cmim w=150u l=150u m=1
-XCV1C VCM1 VSS cap_cmim w=150u l=150u m=1
+* Each 150 um hold plate is four 75 um units, the largest MIM that one device may have (MIM.g).
+XCV1A VCM1 VSS cap_cmim w=75u l=75u m=4
+XCV1B VCM1 VSS cap_cmim w=75u l=75u m=4
+XCV1C VCM1 VSS cap_cmim w=75u l=75u m=4
 
 * VCMH reference string, 25 uA
 XMRH RH PM VDD VDD sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
@@ -57,9 +58,9 @@ XRRH VGL VSS VSS rppd w=0.5u l=27u m=1 b=0
 * with a 50 uA pull-up holds it.
 XMKH VSS VGL VCMH VCMH sg13_hv_pmos w=640u l=0.45u ng=64 m=1 as=112p ad=112p ps=681u pd=681u
 XMUH VCMH PM VDD VDD sg13_hv_pmos w=20u l=2u ng=2 m=1 as=5.1p ad=5.1p ps=26.7u pd=26.7u
-XCVHA VCMH VSS cap_cmim w=150u l=150u m=1
-XCVHB VCMH VSS cap_cmim w=150u l=150u m=1
-XCVHC VCMH VSS cap_cmim w=150u l=150u m=1
+XCVHA VCMH VSS cap_cmim w=75u l=75u m=4
+XCVHB VCMH VSS cap_cmim w=75u l=75u m=4
+XCVHC VCMH VSS cap_cmim w=75u l=75u m=4
 
 * input conveyor reference
 * 0.41 VDD from a 5 kohm tap, the level conv_in's followers need

@@ -5,7 +5,7 @@ snap internal
 gds readonly true
 gds read build/layout/kit_cells.gds
 
-# CORE_CELL=polagil_conv_int draws the unit conveyor alone
+# CORE_CELL names another cell to draw: polagil_bias, or polagil_conv_int for the unit conveyor alone
 set top polagil_core
 if {[info exists env(CORE_CELL)]} {set top $env(CORE_CELL)}
 load $top -silent
@@ -150,8 +150,9 @@ proc res {name cell long length n1 n2 x0 y0} {
     set y [expr {$y0 - [lindex $lb 1]}]
     set bb [place $cell $name $x $y]
     if {$long} {
-        set p1 [list [expr {$x - 0.28}] [expr {$y + 0.25}]]
-        set p2 [list [expr {$x + $length + 0.28}] [expr {$y + 0.25}]]
+        set yc [expr {$y + ([lindex $lb 1] + [lindex $lb 3]) / 2.0}]
+        set p1 [list [expr {$x - 0.28}] $yc]
+        set p2 [list [expr {$x + $length + 0.28}] $yc]
     } else {
         set p1 [list [expr {$x + 0.4}] [expr {$y + 1.38}]]
         set p2 [list [expr {$x + 1.2}] [expr {$y - 0.28}]]
@@ -176,9 +177,15 @@ proc mim {name side top bottom dir x0 y0} {
     set x [expr {$x0 - [lindex $lb 0]}]
     set y [expr {$y0 - [lindex $lb 1]}]
     set bb [place $cell $name $x $y]
-    set xc [expr {$x + $side / 2.0}]
+    return [mim_leads $bb $x $y $side $side $top $bottom $dir]
+}
+
+# leads of a MIM whose plate spans width x height from x y, taken out at the middle of the
+# first width
+proc mim_leads {bb x y width height top bottom dir} {
+    set xc [expr {$x + $width / 2.0}]
     if {$dir eq "up"} {
-        set edge [expr {$y + $side}]
+        set edge [expr {$y + $height}]
         set sign 1
     } else {
         set edge $y
@@ -200,6 +207,24 @@ proc mim {name side top bottom dir x0 y0} {
     rect metal4 [expr {$xb - 0.33}] [expr {$yb - 0.15}] [expr {$xb + 0.33}] [expr {$yb + 0.15}]
     set bb [list [lindex $bb 0] [expr {min([lindex $bb 1], $yend)}] [lindex $bb 2] [expr {max([lindex $bb 3], $yend)}]]
     return [list $bb [list [list $top $xc $yt m4] [list $bottom $xb $yb m4]]]
+}
+
+# Four 75 um cap_cmim in a 2 x 2 block, for a 150 um plate that MIM.g does not allow in one
+# piece. Their Metal5 plates overlap and a TopMetal1 square at the centre joins the top plates.
+proc mim_quad {name top bottom dir x0 y0} {
+    set lb [local_box cmim_75]
+    set pitch 76.0
+    set x [expr {$x0 - [lindex $lb 0]}]
+    set y [expr {$y0 - [lindex $lb 1]}]
+    foreach {i j} {0 0 1 0 0 1 1 1} {
+        place cmim_75 ${name}_$i$j [expr {$x + $i * $pitch}] [expr {$y + $j * $pitch}]
+    }
+    set xm [expr {$x + $pitch - 0.5}]
+    set ym [expr {$y + $pitch - 0.5}]
+    rect metal6 [expr {$xm - 3.0}] [expr {$ym - 3.0}] [expr {$xm + 3.0}] [expr {$ym + 3.0}]
+    set size [expr {$pitch + 75.0}]
+    set bb [list $x0 $y0 [expr {$x + $size - [lindex $lb 0]}] [expr {$y + $size - [lindex $lb 1]}]]
+    return [mim_leads $bb $x $y 75.0 $size $top $bottom $dir]
 }
 
 # Follower output (E2) on short Metal2 in the row: the follower's source strap and bulk tab
@@ -598,6 +623,82 @@ proc draw_polagil_core {} {
     foreach {tag nb en pb} [lrange $biases 0 15] {
         add mim ${tag}_cf 40 VDD $pb down
     }
+    row_end
+
+    spines
+}
+
+# bias: PTAT and I_Q mirrors, the VCM1 and VCMH followers with their hold capacitors, and the
+# input reference divider
+proc draw_polagil_bias {} {
+    set ::ports {IPTAT IQ VCM1 VCMH VGL VREF_IN IB_IN IB_OUT IB_I1 IB_S0 IB_S1 IB_S2 IB_S3
+        IB_Q0 IB_Q1 IB_Q2 IB_Q3 VDD VSS}
+    set ::row_base 0
+
+    # bottom MIM row: VCM1 hold and the PTAT mirror filter
+    row_start up
+    foreach tag {a b c} {
+        add mim_quad cv1$tag VCM1 VSS up
+    }
+    add mim cpm 20 VDD PM up
+    row_end
+
+    # resistors and the VCM1 string's npn
+    row_start up
+    add res rr1 rppd_w0p5_l6 1 6 G1 K1
+    add res rrh rppd_w0p5_l27 1 27 VGL VSS
+    add res rt rppd_w1_l47 1 47 VDD VREF_IN
+    add res rb rppd_w1_l33 1 33 VREF_IN VSS
+    add npn qr1 1 K1 K1 VSS
+    add tap t1 VSS
+    row_end
+
+    # NMOS masters
+    row_start up
+    add mos mnp sg13_hv_nmos 10 4 2 IPTAT IPTAT VSS VSS
+    add mos mnm sg13_hv_nmos 10 4 2 PM IPTAT VSS VSS
+    add mos mnq sg13_hv_nmos 4 4 1 IQ IQ VSS VSS
+    add mos mnqm sg13_hv_nmos 4 4 1 QM IQ VSS VSS
+    row_end
+
+    # PTAT mirror
+    row_start up
+    add mos mpm sg13_hv_pmos 10 2 2 PM PM VDD VDD
+    add mos min sg13_hv_pmos 10 2 2 IB_IN PM VDD VDD
+    add mos mout sg13_hv_pmos 10 2 2 IB_OUT PM VDD VDD
+    add mos mi1 sg13_hv_pmos 10 2 1 IB_I1 PM VDD VDD
+    for {set k 0} {$k < 4} {incr k} {
+        add mos ms$k sg13_hv_pmos 10 2 1 IB_S$k PM VDD VDD
+    }
+    add mos mr1 sg13_hv_pmos 10 2 1 R1 PM VDD VDD
+    add mos mrh sg13_hv_pmos 10 2 1 RH PM VDD VDD
+    add mos mu1 sg13_hv_pmos 10 2 2 VCM1 PM VDD VDD
+    add mos muh sg13_hv_pmos 10 2 2 VCMH PM VDD VDD
+    row_end
+
+    # I_Q mirror and the two string diodes
+    row_start up
+    add mos mpqm sg13_hv_pmos 4 2 1 QM QM VDD VDD
+    for {set k 0} {$k < 4} {incr k} {
+        add mos mq$k sg13_hv_pmos 8 2 1 IB_Q$k QM VDD VDD
+    }
+    add mos mpd1 sg13_hv_pmos 10 0.45 4 G1 G1 R1 R1
+    add mos mpdh sg13_hv_pmos 10 0.45 8 VGL VGL RH RH
+    row_end
+
+    # rail followers
+    row_start up
+    add mos mk1 sg13_hv_pmos 10 0.45 32 VSS G1 VCM1 VCM1
+    add mos mkh sg13_hv_pmos 10 0.45 64 VSS VGL VCMH VCMH
+    row_end
+
+    # top MIM row, pins down: VCMH hold and the I_Q mirror filter
+    set ::row_base [expr {$::row_base + 10.0}]
+    row_start down
+    foreach tag {a b c} {
+        add mim_quad cvh$tag VCMH VSS down
+    }
+    add mim cqm 20 VDD QM down
     row_end
 
     spines

@@ -24,8 +24,13 @@ cells = [
     ('rsil_w2_l11p4', 'rsil', {'w': um(2), 'l': um(11.4), 'b': 0}, 1),
     ('rppd_w4p19_l1p1', 'rppd', {'w': um(4.19), 'l': um(1.1), 'b': 0}, 0),
     ('rhigh_w0p5_l200', 'rhigh', {'w': um(0.5), 'l': um(200), 'b': 0}, 1),
+    ('rppd_w0p5_l6', 'rppd', {'w': um(0.5), 'l': um(6), 'b': 0}, 1),
+    ('rppd_w0p5_l27', 'rppd', {'w': um(0.5), 'l': um(27), 'b': 0}, 1),
+    ('rppd_w1_l47', 'rppd', {'w': um(1), 'l': um(47), 'b': 0}, 1),
+    ('rppd_w1_l33', 'rppd', {'w': um(1), 'l': um(33), 'b': 0}, 1),
 ]
-for side in (7.23, 30, 40, 50, 57.5):
+# The deck allows at most 5625 um2 of MIM per device (MIM.g), so 75 um is the largest square.
+for side in (7.23, 20, 30, 40, 50, 57.5, 75):
     cells.append(('cmim_%s' % ('%g' % side).replace('.', 'p'), 'cmim', {'w': um(side), 'l': um(side)}, 0))
 
 # Turned resistors lie along x with their body from x = 0 to l.

@@ -84,3 +84,36 @@ nets), some 15% of C_B and 29% of C_L, and each follower output (E2) with 17 fF 
 in the Q slices and 31 fF in INT1, against the 6 to 10 fF that the schematic estimated. With the
 follower outputs in the channels they carried 25 to 43 fF and B and L 366 and 238 fF. Most of B's and L's load is the fringe of the array's TopMetal plates and buses
 and of the Metal4 tracks.
+
+## Bias cell
+
+The bias cell (polagil_bias) is its own layout cell, drawn by the same script with
+`CORE_CELL=polagil_bias`, and `make layout` writes it to build/layout/polagil_bias.gds. It uses the
+core's row and channel scheme and the same device sources. Its schematic, cells/polagil_bias.spice,
+is the LVS reference as it stands. From the bottom up:
+
+| rows | content |
+|---|---|
+| bottom MIM row | VCM1's three hold capacitors and the PTAT mirror filter (20 um) |
+| resistor row | the VCM1 string's rppd and npn13G2, the VCMH string's rppd, the VREF_IN divider and a substrate tap |
+| NMOS row | the PTAT and I_Q input mirrors |
+| PTAT mirror row | the PM diode and every PMOS on PM (bias outputs, string sources, follower pull-ups) |
+| I_Q mirror row | the QM diode, the four Q slice references and the two string diodes (G1, VGL) |
+| follower row | the VCM1 and VCMH followers, 32 and 64 fingers |
+| top MIM row | VCMH's three hold capacitors and the I_Q mirror filter (20 um) |
+
+The kit's deck allows at most 5625 um2 of MIM in one device (MIM.g), so a 150 um plate cannot be
+drawn in one piece. Each hold capacitor is therefore four 75 um units in a 2 x 2 block, whose Metal5
+plates overlap and whose top plates are joined by a TopMetal1 square at the block's centre. The
+schematic carries the same units (w = l = 75 um, m = 4). In a scratch ngspice AC run at 1 MHz
+(cap_typ), four units give 33.798 pF against 33.774 pF for one 150 um plate, 0.07% more from the
+longer edge.
+
+The cell measures 484 x 426 um (polagil_bias.area_um2 = 2.0619e+05 in the run below). The MOS and
+resistor rows are only some 120 um wide, so most of the space between the MIM rows is empty. A
+tighter cell would put part of the hold capacitance beside the rows.
+
+`signoff run signoff/polagil_core.toml --only drawn -j 1` (2026-12-23 22:08 UTC) passes DRC with no
+violation, LVS (38 devices and 19 ports match, port order as configured) and pex (1106 fF of wiring,
+Magic's "c" extraction) for polagil_bias, and the same three checks for polagil_core. No bench has
+been run on the extracted bias cell yet, and signoff/polagil.toml still simulates the schematic.
