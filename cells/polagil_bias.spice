@@ -19,11 +19,13 @@ XMS3 IB_S3 PM VDD VDD sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.7u 
 
 * I_Q master, 10 uA in
 XMNQ IQ IQ VSS VSS sg13_hv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNQM QM IQ VSS VSS sg13_hv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 1.1 times I_Q into QM: the extracted core lags more than the schematic did, and 10% more
+* damping brings Q at |A| = 3 under 7 at every corner with Q at |A| = 1 still over 3.5.
+XMNQM QM IQ VSS VSS sg13_hv_nmos w=4.4u l=4u ng=1 m=1 as=1.5p ad=1.5p ps=9.48u pd=9.48u
 XMPQM QM QM VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCQM VDD QM cap_cmim w=20u l=20u m=1
 
-* Q slice references, twice I_Q each
+* Q slice references, 2.2 times I_Q each
 XMQ0 IB_Q0 QM VDD VDD sg13_hv_pmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMQ1 IB_Q1 QM VDD VDD sg13_hv_pmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMQ2 IB_Q2 QM VDD VDD sg13_hv_pmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u

@@ -658,7 +658,7 @@ proc draw_polagil_bias {} {
     add mos mnp sg13_hv_nmos 10 4 2 IPTAT IPTAT VSS VSS
     add mos mnm sg13_hv_nmos 10 4 2 PM IPTAT VSS VSS
     add mos mnq sg13_hv_nmos 4 4 1 IQ IQ VSS VSS
-    add mos mnqm sg13_hv_nmos 4 4 1 QM IQ VSS VSS
+    add mos mnqm sg13_hv_nmos 4.4 4 1 QM IQ VSS VSS
     row_end
 
     # PTAT mirror

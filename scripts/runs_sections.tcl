@@ -50,7 +50,7 @@ proc runs::section_kick {folder} {
 
 Ringing of RFOUT after a 10 mV, 100 ps kick of the source EMF with no signal, from
 `make kick-table` (`signoff sim signoff/polagil.toml kick --corner C --at acode=N`) on the
-schematic, [design], [times $runs]. The rate sigma is the slope of the log swing over the
+extracted core with the other blocks' schematics, [design], [times $runs]. The rate sigma is the slope of the log swing over the
 half-cycles fitted, negative for a decaying mode, and the pole Q has its sign (negative for a
 growing mode).
 

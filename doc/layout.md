@@ -124,5 +124,8 @@ tighter cell would put part of the hold capacitance beside the rows.
 
 `signoff run signoff/polagil_core.toml --only drawn -j 1` (2026-12-23 22:08 UTC) passes DRC with no
 violation, LVS (38 devices and 19 ports match, port order as configured) and pex (1106 fF of wiring,
-Magic's "c" extraction) for polagil_bias, and the same three checks for polagil_core. No bench has
-been run on the extracted bias cell yet, and signoff/polagil.toml still simulates the schematic.
+Magic's "c" extraction) for polagil_bias, and the same three checks for polagil_core. The core
+bench runs on both extractions in signoff/polagil_core.toml. The bias cell's one npn13G2 runs
+there with Magic's netlist as it is, with self-heating on, and its operating point converged at
+every corner and setting. signoff/polagil.toml lists the bias cell with its schematic only, beside
+conv_in and conv_out, which are not drawn.

@@ -1,8 +1,9 @@
 # Design review runs
 
 These are the runs that the design review asks for beyond the sign-off rows, each made by a make
-target that writes its own section here through scripts/runs.tcl. Every figure comes from the
-schematic (the SPICE leaves with estimated wire loads), and each section names the design commit
+target that writes its own section here through scripts/runs.tcl. Each section says whether its
+figures come from the schematic (the SPICE leaves with estimated wire loads) or from the extracted
+core with the other blocks' schematics, and names the design commit
 and the times at which its runs ended. A run that gave no figure is listed under its table. The
 targets are re-run on each new cut of the circuit, and the sections are rewritten in place.
 
@@ -38,30 +39,26 @@ xdut.xout and xdut.xbias. The limit is 12 nV/rtHz.
 
 Ringing of RFOUT after a 10 mV, 100 ps kick of the source EMF with no signal, from
 `make kick-table` (`signoff sim signoff/polagil.toml kick --corner C --at acode=N`) on the
-schematic, commit c31403c, 2026-12-23 15:26 to 2026-12-23 15:42 UTC. The rate sigma is the slope of the log swing over the
+extracted core with the other blocks' schematics, commit c594086 (the core as drawn at commit 932b04e,
+before the Q slices' current rose by 10%), 2026-12-23 22:18 to 2026-12-23 22:29 UTC. The rate sigma is the slope of the log swing over the
 half-cycles fitted, negative for a decaying mode, and the pole Q has its sign (negative for a
 growing mode).
 
 | corner | \|A\| | sigma (1/us) | ring (MHz) | pole Q | half-cycles | mode |
 |---|---|---|---|---|---|---|
-| tt | 0 | -133 | 203.7 | 4.84 | 13 | decays |
-| tt | 1 | -318 | 409.0 | 4.07 | 12 | decays |
-| tt | 2 | -514 | 622.6 | 3.83 | 12 | decays |
-| tt | 3 | no value | no value | no value | no value | no value |
-| slow_cold | 0 | -130 | 181.7 | 4.42 | 13 | decays |
-| slow_cold | 1 | -315 | 366.3 | 3.69 | 11 | decays |
-| slow_cold | 2 | -520 | 557.7 | 3.41 | 10 | decays |
-| slow_cold | 3 | -700 | 757.8 | 3.44 | 10 | decays |
-| fast_hot | 0 | -136 | 229.8 | 5.33 | 16 | decays |
-| fast_hot | 1 | -306 | 457.7 | 4.72 | 14 | decays |
-| fast_hot | 2 | -460 | 690.4 | 4.74 | 14 | decays |
-| fast_hot | 3 | -544 | 925.3 | 5.36 | 16 | decays |
-
-Runs that gave no figure:
-
-- tt acode = 3 (2026-12-23 15:28 UTC): the log stops after: Note: Transient op started
+| tt | 0 | -122 | 205.8 | 5.34 | 15 | decays |
+| tt | 1 | -318 | 417.6 | 4.16 | 12 | decays |
+| tt | 2 | -466 | 645.0 | 4.38 | 13 | decays |
+| tt | 3 | -432 | 877.8 | 6.41 | 19 | decays |
+| slow_cold | 0 | -110 | 185.9 | 5.33 | 16 | decays |
+| slow_cold | 1 | -272 | 378.1 | 4.4 | 13 | decays |
+| slow_cold | 2 | -382 | 581.4 | 4.8 | 14 | decays |
+| slow_cold | 3 | -347 | 787.8 | 7.15 | 21 | decays |
+| fast_hot | 0 | -127 | 229.0 | 5.69 | 17 | decays |
+| fast_hot | 1 | -328 | 461.4 | 4.45 | 13 | decays |
+| fast_hot | 2 | -456 | 708.6 | 4.9 | 15 | decays |
+| fast_hot | 3 | -378 | 955.6 | 7.96 | 24 | decays |
 <!-- end kick -->
-
 <!-- run core_dc -->
 ## Unit currents, DC balance and the L-to-B transconductance
 
