@@ -139,12 +139,16 @@ doc/runs.md.
 - F1, F11, G1: the loop's inversion is made once, in INT1's diode stack and npn mirror; INT2 and the
   feedback units drive B straight from their npn collectors. The unit's Y-to-Z phase at 800 MHz is
   -9.3 to -11.7 deg over the corners (``make unit``, doc/unit.md). The tuning bench prints Q with its
-  sign; run B gives Q from 3.77 to 6.19 at every setting and corner, all positive, after three
-  recorded attempts on the lead (doc/failures.md). Kicks at every setting and corner (``make
-  kick-table``, doc/runs.md) decay, with pole Q 3.4 to 5.4; they ran before the last 4.5% change of
-  the lead resistors, and only tt |A| = 3 was run after it (``signoff sim ... kick --corner tt --at
-  acode=3``, 17:02 UTC: -582 /us, pole Q 4.55). The channel bench fails its run when the tone gain is
-  more than 3 dB off the AC gain; every channel run of run B passed that check.
+  sign. On the schematic, run B gave Q from 3.77 to 6.19 at every setting and corner after three
+  recorded attempts on the lead. On the extracted core the follower outputs' wiring added lag, and
+  four more attempts (doc/failures.md, "Extracted core: Q at |A| = 3 against the tuning law") led
+  to a lead on B in rsil, whose resistance follows the lag over temperature, and 10% more current
+  in the Q slices. Its Q runs from 3.83 to 6.80 at every setting and corner (tuning runs of
+  2026-12-23 22:46 to 22:50 UTC), all positive. Kicks at every setting and corner on the extracted
+  core (``make kick-table``, doc/runs.md) decay, with pole Q 4.16 to 7.96, before the Q slices'
+  current rose. The channel bench fails its run when the tone gain is more than 3 dB off the AC
+  gain. On the extracted core before that rise, the channel run at slow_cold |A| = 0 failed that
+  check (-3.00 dB); with it, the run gives -2.42 dB.
 - F2: every feedback unit is the INT2 cell with its own slice bias and its own 50 uA B source, and no
   enable switch sits in a mirror source. The tuning law is met at every corner (at most 3.19%, run B).
   The DC run (``make core-dc``, doc/runs.md) gives every enabled unit INT2's current (56.2 to
@@ -173,7 +177,7 @@ doc/runs.md.
   and at settings 1 and 2 (``make startup-settings``) it gives 25.4 to 30.0 dB at the three corners.
 - Drawn core: layout/core.tcl draws INT1, INT2, the feedback and Q conveyors, C_B and C_L in one
   cell, with each feedback slice's unity and weighted units on a common centroid and C_B and C_L in
-  one common-centroid MIM array with dummies (doc/layout.md). It passes DRC and LVS in
-  signoff/polagil_core.toml, whose planted fault (a unit on the wrong slice's bias) LVS catches.
-  On the extraction the loop lags more than on the schematic, so signoff/polagil.toml still
-  simulates the schematic core.
+  one common-centroid MIM array with dummies, and the bias cell in a cell of its own
+  (doc/layout.md). Both pass DRC and LVS in signoff/polagil_core.toml, whose planted fault (a unit
+  on the wrong slice's bias) LVS catches, and core_tuning_law holds there on both extractions at
+  the three corners. signoff/polagil.toml simulates the extracted core in every bench.

@@ -110,8 +110,10 @@ Tests, the project's own tests and the whole sign-off run on every configuration
 
 `bash .ci/run` installs the apt packages it needs, prints signoff/pending and runs `make check`.
 `make unit` prints the unit conveyor figures at three corners, and `make core` the core's tuning
-law on its own configuration (signoff/polagil_core.toml). `make layout` draws the core into
-build/layout/polagil_core.gds, which that configuration checks (DRC, LVS, extraction). The design-review runs are make targets that print their figures and
+law on its own configuration (signoff/polagil_core.toml). `make layout` draws the core and the
+bias cell into build/layout/polagil_core.gds and polagil_bias.gds, which that configuration
+checks (DRC, LVS, extraction), and writes the extracted core that both configurations simulate
+(Magic's netlist from `signoff extract`, with selft=0 on every npn13G2 as in the schematic). The design-review runs are make targets that print their figures and
 rewrite their section of doc/runs.md: `make noise-split`, `make kick-table`, `make core-dc`,
 `make level-sweep`, `make rail-inject` and `make startup-settings`.
 
@@ -120,5 +122,5 @@ rewrite their section of doc/runs.md: `make noise-split`, `make kick-table`, `ma
 - doc/design_review.rst: the plan's review findings, with the run that covers each
 - doc/failures.md: design failures met so far, with cause and fix
 - doc/runs.md: the design-review runs, with their figures, corners and times
-- doc/layout.md: the drawn core, its checks and its extracted figures
+- doc/layout.md: the drawn core and bias cell, their checks and the extracted core's figures
 - doc/unit.md: the unit conveyor's figures at three corners (`make unit`)

@@ -347,3 +347,36 @@ at |A| = 3 at 7.98 at fast_hot and 7.16 at slow_cold, over the window's 7. More 
 in but takes the law at tt and slow_cold past 6% (third row). What is left to try: less
 capacitance on the unit follower outputs in the drawing (their 17 fF of wiring), which lowers the
 lag that the lead must cancel, and with it the law error that the lead brings.
+
+## Channel run at slow_cold |A| = 0 compressed past the 3 dB check
+
+In the full run on the extracted core (run F, before the Q slices' current rose) the channel run at
+slow_cold |A| = 0 stopped on its own check: the tone gain was 3.00 dB under the AC gain at f0, and
+the startup run there 3.14 dB under. The extracted core's Q at |A| = 0 was 5.34 there against 4.60
+on the schematic, and the larger swing at B compresses the tone. Fix: the bias cell's I_Q mirror
+into QM at 1.1 times I_Q (XMNQM 4.4 um), which gives 10% more damping at every setting. At
+slow_cold |A| = 0 the channel run then gives -2.42 dB and 21.0 dB of rejection, and Q at |A| = 3
+falls under 7 at every corner (6.80 at fast_hot, 6.21 at slow_cold) while Q at |A| = 1 stays over
+3.5 (3.83 at tt). A 20% rise took Q at |A| = 1 to 3.56 at tt (tuning and channel runs on copies of
+the configuration, 2026-12-23 22:40 to 22:50 UTC).
+
+## Circuit fault that broke the operating point
+
+The planted circuit fault first halved slice 0's bias output in the bias cell, which took f0 at
+|A| = 0 to 155.2 MHz at tt and 138.2 MHz at slow_cold, under the 160 MHz floor, but at fast_hot the
+tuning run found no operating point (run F). signoff counts a run with no value as no catch. The
+fault now doubles that output, the same slip in the other direction: f0 at |A| = 0 is 276.1, 301.5
+and 248.1 MHz at tt, fast_hot and slow_cold (tuning runs on a copy of the configuration, 22:47 UTC),
+all over 240 MHz.
+
+## Start-up at slow_cold |A| = 3 not quiet before the stimulus
+
+On the extracted core the start-up run at slow_cold |A| = 3 stops on its own check: between 2.6 and
+2.8 us, after the 1 us supply ramp and before the stimulus, RFOUT swings 3.23 times the tone's
+expected amplitude after its linear drift is taken out (run F), and 3.47 times with the Q slices'
+current 10% higher (`signoff sim signoff/polagil.toml startup --corner slow_cold --at acode=0,3`,
+ended 23:23 UTC, where |A| = 0 gave 21.3 dB). The kick at the same setting and
+corner decays (pole Q 7.15, doc/runs.md), so the filter is stable about its operating point, and the
+stress runs already show the core ending its power-up with L near 2.05 V against 0.84 V at the
+operating point. The cause is not found yet. On the schematic the same run met the row (28.8 dB,
+run B).

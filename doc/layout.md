@@ -61,38 +61,31 @@ fault tests/faults/core_unit_wrong_slice.patch moves slice 1's unity unit onto s
 and LVS catches it (`signoff run signoff/polagil_core.toml --only faults`). The fault's build
 redraws the layout and the LVS deck alone, because the extraction stops at the mismatch.
 
-## Extracted core at tt
+## Extracted core
 
-The tuning bench was run on the schematic and on the extracted core, with polagil_core listed as a
-leaf with its layout in a scratch copy of signoff/polagil.toml (`signoff sim -j 2 --samples 0
-build/core_models.toml tuning --corner tt --at acode=0,3`, 2026-12-23).
+Both configurations simulate the drawn core from its extraction: `make layout` runs `signoff
+extract` and writes build/layout/polagil_core_extracted.spice, Magic's netlist with selft=0 added
+to every npn13G2, and each configuration names that file as the cell's `extracted` netlist. Magic
+writes the npn13G2 with nx alone, so without that edit self-heating is on where every schematic
+leaf has it off, and the operating point stopped on a NaN (doc/failures.md). signoff checks that
+the file matches the schematic and carries Magic's capacitance.
 
-| netlist | f0, \|A\| = 0 (MHz) | Q, \|A\| = 0 | f0, \|A\| = 3 (MHz) | Q, \|A\| = 3 |
-|---|---|---|---|---|
-| schematic (15:25 UTC) | 211.72 | 4.16 | 855.45 | 2.58 |
-| extracted, first array layout (15:33 UTC) | 189.46 | 6.67 | 770.75 | -401 |
-| extracted, follower outputs in channels (15:38 UTC) | 189.78 | 7.38 | no figure | no figure |
-| extracted, this layout (16:33 UTC) | 185.88 | 5.97 | no figure | no figure |
+The wiring loads B with 434 fF and L with 275 fF (to VSS, VDD and other nets) and each follower
+output (E2) with 17 fF in the units, 25 fF in the Q slices and 31 fF in INT1, against the 6 to
+10 fF that the schematic estimated. Most of B's and L's load is the fringe of the array's TopMetal
+plates and buses and of the Metal4 tracks. Runs on copies of the extracted netlist with parts of
+its capacitance taken out show that the unit follower outputs and INT1's diode stack make most of
+the extra lag, and B and L the drop in f0. The array lost four C_B units and two C_L units to the
+wiring, the lead on B became an rsil, and the Q slices' current rose by 10% (doc/failures.md).
 
-The second layout differed from the first only in the array's buses, the track pitch and the order
-of the Q row. On it and on this layout the |A| = 3 runs found no operating point: the transient
-operating point had not finished after 30 minutes, nor after 60 minutes in a second run of each
-(16:18 and 16:36 UTC). A negative Q means a pole that grows, so the drawn core is taken as unstable
-at |A| = 3 until a run shows otherwise.
+Tuning runs of signoff/polagil.toml on the extracted core as it now stands (`signoff sim
+--samples 0 signoff/polagil.toml tuning --corner C`, 2026-12-23 22:46 to 22:50 UTC):
 
-Magic writes the npn13G2 without the schematic's selft=0, and with self-heating on the operating
-point does not converge. The extracted runs therefore used Magic's netlist with selft=0 added to
-every npn13G2 line (build/layout/polagil_core_selft0.spice, set as `extracted` in the scratch copy).
-
-Runs on copies of the extracted netlist with parts of its capacitance taken out show that the
-follower outputs' wiring makes the extra lag, and the wiring of B and L the drop in f0
-(doc/failures.md, "Drawn core near oscillation at |A| = 3").
-
-In this layout the extracted wiring loads B with 434 fF and L with 275 fF (to VSS, VDD and other
-nets), some 15% of C_B and 29% of C_L, and each follower output (E2) with 17 fF in the units, 25 fF
-in the Q slices and 31 fF in INT1, against the 6 to 10 fF that the schematic estimated. With the
-follower outputs in the channels they carried 25 to 43 fF and B and L 366 and 238 fF. Most of B's and L's load is the fringe of the array's TopMetal plates and buses
-and of the Metal4 tracks.
+| corner | f0 (MHz), \|A\| = 0/1/2/3 | Q, \|A\| = 0/1/2/3 | law error (%), \|A\| = 1/2/3 |
+|---|---|---|---|
+| tt | 207.2 / 418.2 / 643.8 / 876.4 | 4.85 / 3.83 / 3.97 / 5.62 | 0.93 / 3.58 / 5.75 |
+| slow_cold | 186.0 / 377.4 / 579.8 / 787.1 | 4.87 / 4.05 / 4.34 / 6.21 | 1.45 / 3.90 / 5.78 |
+| fast_hot | 229.4 / 461.0 / 707.2 / 955.1 | 5.18 / 4.09 / 4.41 / 6.80 | 0.48 / 2.75 / 4.09 |
 
 ## Bias cell
 
