@@ -150,14 +150,16 @@ doc/runs.md.
   gain. On the extracted core before that rise, the channel run at slow_cold |A| = 0 failed that
   check (-3.00 dB); with it, the run gives -2.42 dB.
 - F2: every feedback unit is the INT2 cell with its own slice bias and its own 50 uA B source, and no
-  enable switch sits in a mirror source. The tuning law is met at every corner (at most 3.19%, run B).
+  enable switch sits in a mirror source. The tuning law is met at every corner, at most 3.19% on the schematic (run B) and 5.78% on the extracted core (run H of README.md).
   The DC run (``make core-dc``, doc/runs.md) gives every enabled unit INT2's current (56.2 to
   56.8 uA at tt), but each unit delivers -1.2 uA net into B, and the L-to-B transconductance is 0.9
   to 4.2% under (1 + |A|)^2 with VCMH held, against 1%. In mismatch the tuning law misses 6% in 9 of
-  48 runs (run B), which points at the DC offsets into B (doc/failures.md).
+  48 runs on the schematic (run B) and 14 of 48 on the extracted core (run H), which points at the DC
+  offsets into B (doc/failures.md).
 - F3, F4: the Q slices damp with their npn outputs through a fold. The conductance at B grows 2.66,
   4.73 and 7.14 times for |A| = 1, 2, 3 at tt, against 1 + |A| within 3% (``make core-dc``). Noise
-  is 14.4 to 16.9 nV/rtHz at |A| = 3 (run B), unmet; by block (``make noise-split``) INT1 gives
+  is 14.4 to 16.9 nV/rtHz at |A| = 3 on the schematic (run B) and 13.4 to 15.6 on the extracted core
+  (run H), unmet; by block (``make noise-split``) INT1 gives
   two thirds of it and the feedback units a quarter, so the output chain is no longer the problem.
 - F5, G4: vce_stress and lv_stress are unmet, with the worst devices in conv_in during the supply
   ramp (run B). A precharge of the input port and a clamp on its input npn took conv_in's figures
@@ -172,9 +174,11 @@ doc/runs.md.
   its effect on f0 and Q is not measured.
 - F10: every bench includes benches/fixture.sp (the core bench benches/block_fixture.sp), and the
   peak and edges come from benches/peak.ngs, sourced by the benches and their tests.
-- G2, G5: power is 24.2 mW at tt |A| = 3 (run B). The startup bench compares the tone gain with the
-  AC gain and checks that RFOUT is quiet before the stimulus; startup is met at every run of run B,
-  and at settings 1 and 2 (``make startup-settings``) it gives 25.4 to 30.0 dB at the three corners.
+- G2, G5: power is 24.2 mW at tt |A| = 3 on the schematic (run B) and 24.5 mW on the extracted core (run H). The startup bench compares the tone gain with the
+  AC gain and checks that RFOUT is quiet before the stimulus. Startup is met at every run of run B
+  on the schematic, and at settings 1 and 2 (``make startup-settings``, schematic) it gives 25.4 to
+  30.0 dB at the three corners. On the extracted core (run H) it is met at every run but slow_cold
+  |A| = 3, where RFOUT is not quiet before the stimulus (doc/failures.md).
 - Drawn core: layout/core.tcl draws INT1, INT2, the feedback and Q conveyors, C_B and C_L in one
   cell, with each feedback slice's unity and weighted units on a common centroid and C_B and C_L in
   one common-centroid MIM array with dummies, and the bias cell in a cell of its own

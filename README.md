@@ -51,47 +51,48 @@ gain steps as (1 + |A|)^2 exactly.
 
 ## Results
 
-The figures of signoff/polagil.toml come from run B: `signoff run signoff/polagil.toml` on a clean
-clone of commit 0dcd9d6, from 17:15 to 17:45 UTC on 2026-12-23. They are simulated on the
-schematic (the SPICE leaves with estimated wire loads). The drawn core is not yet simulated in that
-configuration: on its extraction the loop lags more than on the schematic (doc/layout.md).
+The figures come from run H, the whole CI run (`bash .ci/run`) on a clean clone of commit b0b3669
+with an empty HOME, from 23:23 to 00:14 UTC on 2026-12-23/24. signoff/polagil.toml simulates the
+drawn core from its extraction (Magic's netlist with selft=0 on each npn13G2, doc/layout.md) in
+every bench, with the schematics of the bias cell, conv_in and conv_out. signoff/polagil_core.toml
+judges the extracted core with the extracted bias cell.
 
 | row | limit | tt | slow_cold | fast_hot | met | netlist, run |
 |---|---|---|---|---|---|---|
-| channel_typical (dB), \|A\| = 0/1/2/3 | >= 15 | 19.8 / 26.9 / 27.9 / 29.7 | | | yes | schematic, B |
-| channel (dB), \|A\| = 0/1/2/3 | >= 15 | as above | 18.1 / 25.0 / 26.9 / 28.5 | 21.2 / 28.0 / 30.5 / 32.7 | yes | schematic, B |
-| tuning_law (%), \|A\| = 1/2/3 | <= 6 | 0.10 / 0.84 / 1.84 | 0.78 / 1.79 / 3.19 | 0.21 / 0.01 / 0.20 | yes | schematic, B |
-| tuning_law_mismatch (%), 16 samples, \|A\| = 1 to 3 | <= 6 | 37 of 48 runs within 6%, 9 over (worst 14.2), 2 no value | | | no | schematic, B |
-| f0_base (MHz) | 160 to 240 | 205.6 | 182.8 | 229.8 | yes | schematic, B |
-| q_range, \|A\| = 0/1/2/3 | 3.5 to 7 | 4.99 / 4.36 / 4.24 / 4.58 | 4.60 / 3.97 / 3.77 / 3.88 | 5.31 / 5.07 / 5.25 / 6.19 | yes | schematic, B |
-| step_decays, \|A\| = 0/1/2/3 | <= 0.1 | 0.0042 / 0.0019 / 0.0017 / 0.0017 | 0.0006 / 0.0003 / 0.0001 / 0.0004 | 0.0002 / 0.0001 / 0.0004 / 0.0005 | yes | schematic, B |
-| startup (dB), \|A\| = 0/3 | >= 15 | 20.2 / 30.3 | 18.2 / 28.8 | 21.4 / 33.1 | yes | schematic, B |
-| noise (nV/rtHz), \|A\| = 3 | <= 12 | 15.7 | 14.4 | 16.9 | no | schematic, B |
-| s11 (dB), worst of the four settings | >= 10 | 29.4 | 31.8 | 26.7 | yes | schematic, B |
-| power (mW), \|A\| = 3 | <= 32 | 24.2 | | | yes | schematic, B |
-| vce_stress (V), worst of the four settings | <= 1.5 | 2.67 | 2.50 | 2.61 | no | schematic, B |
-| lv_stress (V), worst of the four settings | <= 1.2 | 1.25 | 1.18 | 1.18 | no | schematic, B |
-| core_tuning_law (%), \|A\| = 1/2/3 | <= 6 | 0.65 / 3.06 / none | none | 0.31 / 1.81 / none | no | extracted core, bias schematic, C |
+| channel_typical (dB), \|A\| = 0/1/2/3 | >= 15 | 22.4 / 27.0 / 28.0 / 34.7 | | | yes | extracted core, H |
+| channel (dB), \|A\| = 0/1/2/3 | >= 15 | as above | 20.8 / 28.5 / 32.1 / 34.1 | 23.6 / 27.4 / 29.5 / 36.5 | yes | extracted core, H |
+| tuning_law (%), \|A\| = 1/2/3 | <= 6 | 0.93 / 3.58 / 5.75 | 1.45 / 3.90 / 5.78 | 0.48 / 2.75 / 4.09 | yes | extracted core, H |
+| tuning_law_mismatch (%), 16 samples, \|A\| = 1 to 3 | <= 6 | 30 of 48 runs within 6%, 14 over (worst 12.0), 4 no value | | | no | extracted core, H |
+| f0_base (MHz) | 160 to 240 | 207.2 | 186.0 | 229.4 | yes | extracted core, H |
+| q_range, \|A\| = 0/1/2/3 | 3.5 to 7 | 4.85 / 3.83 / 3.97 / 5.62 | 4.87 / 4.05 / 4.34 / 6.21 | 5.18 / 4.09 / 4.41 / 6.80 | yes | extracted core, H |
+| step_decays, \|A\| = 0/1/2/3 | <= 0.1 | 0.0045 / 0.0033 / 0.0020 / 0.0004 | 0.0006 / 0.0003 / 0.0001 / 0.0001 | 0.0003 / 0.0001 / 0.0005 / 0.0006 | yes | extracted core, H |
+| startup (dB), \|A\| = 0/3 | >= 15 | 22.8 / 35.1 | 21.3 / none | 24.4 / 36.8 | no | extracted core, H |
+| noise (nV/rtHz), \|A\| = 3 | <= 12 | 14.5 | 13.4 | 15.6 | no | extracted core, H |
+| s11 (dB), worst of the four settings | >= 10 | 29.4 | 31.8 | 26.8 | yes | extracted core, H |
+| power (mW), \|A\| = 3 | <= 32 | 24.5 | | | yes | extracted core, H |
+| vce_stress (V), worst of the four settings | <= 1.5 | 2.67 | 2.50 | 2.61 | no | extracted core, H |
+| lv_stress (V), worst of the four settings | <= 1.2 | 1.25 | 1.18 | 1.18 | no | extracted core, H |
+| core_tuning_law (%), \|A\| = 1/2/3 | <= 6 | 0.24 / 3.66 / 5.83 | 1.41 / 3.86 / 5.73 | 0.96 / 3.28 / 4.62 | yes | extracted core and bias cell, H |
 
 The Q figures are signed, and every one is positive, so the filter is stable at every setting and
-corner on the schematic. The rows of the Verilog-A model, the logic and its flow are not built yet
-and have no figure. core_tuning_law is judged by signoff/polagil_core.toml on the extracted core
-with the bias cell's schematic (run C, below). The extracted npn13G2 run with self-heating because
-the extraction drops selft=0 (signoff/pending), and "none" means no figure within the bench's time
-limit. On the schematic the same row held at 2.94%
-worst before the integrating capacitors were split into MIM units.
+corner on the extracted core. Kicks with no input decay at every setting and corner on the extracted
+core too (`make kick-table`, doc/runs.md, before the Q slices' current rose by 10%). The start-up
+run at slow_cold |A| = 3 stops on its own check, because RFOUT is not quiet before the stimulus
+(doc/failures.md), so it has no figure. In mismatch 4 of the 48 runs gave no value (all at |A| = 3, cut
+off in the transient operating point search). The rows of the Verilog-A model, the logic and
+its flow are not built yet and have no figure. Everything that is not met stands in
+signoff/pending.
 
-The drawn core (doc/layout.md) is 441 um by 437 um. It passes the kit's KLayout DRC with no error and
-matches its schematic in LVS (198 devices, 82 nets), and the planted layout fault is caught by LVS.
+The drawn core (doc/layout.md) measures 193,190 um2 and the drawn bias cell 206,190 um2. Both pass
+the kit's KLayout DRC with no error and match their schematics in LVS, and the planted layout fault
+is caught by LVS. The planted circuit fault (slice 0's bias output at twice its width) takes f0 at
+|A| = 0 over 240 MHz, and f0_base catches it.
 
-Run B took 30.5 minutes on this machine's 8 cores. Run C is the whole CI run (`bash .ci/run` on a
-clean clone of commit ef36c29, with an empty HOME), started at 18:02 UTC; it took 30 minutes 49
-seconds as measured by `time`. Its polagil.toml run gave the figures of run B again and ended
-SIGNOFF OPEN with the planted fault caught. Its polagil_core.toml run passed DRC, LVS, extraction
-and the layout fault, and ended SIGNOFF FAIL because the pending list lacked the core row's
-schematic item. That item was added, and the whole CI was run again on a clean clone of commit 353c934 with an empty
-HOME (run D, 29 minutes 17 seconds by `time`). It passed its 86 tests and ended SIGNOFF OPEN on
-both configurations, with the planted circuit fault and the layout fault caught, and exit status 0.
+Run H took 50 minutes 16 seconds on this machine's 8 cores, as measured by `time`, against an aim of
+30 minutes. Most of it is the start-up bench at |A| = 3, whose runs take over 30 minutes each on the
+extracted core. It passed its 86 tests, ended SIGNOFF OPEN on signoff/polagil.toml and SIGNOFF PASS
+on signoff/polagil_core.toml with both planted faults caught, and exited with status 0. The earlier
+schematic results (runs B to D) are in the history of this file.
 
 ## Commands
 
