@@ -10,7 +10,7 @@ JOBS ?= 2
 
 CELLS := $(patsubst cells/%.spice,%,$(wildcard cells/*.spice))
 
-.PHONY: netlists sim signoff test check channel unit core noise-split kick-table core-dc level-sweep rail-inject startup-settings ports layout
+.PHONY: netlists sim signoff test check channel unit core noise-split kick-table core-dc level-sweep rail-inject startup-settings ports layout step-bound
 .DELETE_ON_ERROR:
 
 # A netlist counts as empty when it holds no device line
@@ -21,16 +21,25 @@ netlists:
 	@for cell in $(CELLS); do grep -qs $(DEVICE_LINE) cells/$$cell.spice \
 		|| { echo "netlist of $$cell is missing or empty" >&2; exit 1; }; done
 
-sim: netlists
+# step bound for the fine windows of the start-up and setting-change benches, for ngspice's OSDI
+STEP_BOUND := build/osdi/polagil_step_bound.osdi
+
+step-bound: $(STEP_BOUND)
+
+$(STEP_BOUND): benches/step_bound.va
+	mkdir -p build/osdi
+	openvaf $< -o $@
+
+sim: netlists $(STEP_BOUND)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 channel: netlists
 	signoff sim $(CONFIG) channel --corner tt
 
-signoff: netlists layout
+signoff: netlists layout $(STEP_BOUND)
 	tclsh scripts/signoff_all.tcl
 
-test:
+test: $(STEP_BOUND)
 	tclsh tests/all.tcl
 
 check: netlists layout test signoff
@@ -105,7 +114,7 @@ rail-inject: netlists
 
 # startup at settings 1 and 2; STARTUP_CORNERS narrows the corners
 STARTUP_CORNERS ?= tt,slow_cold,fast_hot
-startup-settings: netlists
+startup-settings: netlists $(STEP_BOUND)
 	rm -rf build/runs/startup
 	-signoff sim $(CONFIG) startup -j $(JOBS) --corner $(STARTUP_CORNERS) --at acode=1,2 \
 		--out build/runs/startup
