@@ -20,16 +20,26 @@ Polagil start-up: supplies and references ramp from zero, then channel selection
 vtone tone 0 dc 0 ac 1 sin(0 {tone_emf} 200meg {stimulus_at})
 vblocker src tone dc 0 sin(0 {tone_emf} 600meg {stimulus_at})
 
+* step bound for the idle check and the measured window (benches/step_bound.va)
+nbound 0 step_bound
+.model step_bound polagil_step_bound fine_from=0 fine_step=1n
+
 .options reltol=1e-4 method=gear
 .save v(rfout) v(src)
+
+.control
+pre_osdi $ROOT/build/osdi/polagil_step_bound.osdi
+.endc
 
 .control
 ac dec 200 50meg 3g
 source $ROOT/benches/peak.ngs
 
 * from zero with uic, 200 ns of idle output before the stimulus kept
-* A step limit of 20 points a blocker period keeps this run short, and reads the rejection
-* about 0.4 dB high on a known band-pass, against 0.2 dB at the channel bench's 40 points.
+* ngspice holds one step limit for a whole transient, so tran gives the power-up's 10 ns and the
+* step bound holds the idle check and the measured window at 60 points a period of f0. Those 20
+* points a blocker period read the rejection about 0.3 dB high on a known band-pass, against
+* 0.2 dB at the channel bench's 40 points.
 let blocker_f = 3*$peak_f0
 alter @vtone[sin] = [ 0 $&tone_emf $peak_f0 $&stimulus_at ]
 alter @vblocker[sin] = [ 0 $&tone_emf $&blocker_f $&stimulus_at ]
@@ -39,30 +49,13 @@ set tone_periods = "$&periods"
 let step = 1/(120*$peak_f0)
 let step_max = 1/(60*$peak_f0)
 let stop = window_from + periods/$peak_f0
-tran $&step $&stop $&idle_from $&step_max uic
+set idle_step = "$&step_max"
+altermod @step_bound[fine_from] = idle_from
+altermod @step_bound[fine_step] = step_max
+tran $&step $&stop $&idle_from 10n uic
 
-* RFOUT idle before the stimulus, less the straight line of its drift, which leaks into neither
-* bin: half its peak-to-peak over the tone expected from the AC gain. A leftover in the 3 f0 bin
-* moves a 15 dB rejection by 1 dB at 2% of the tone, the bound here.
-let inside = (time ge idle_from)*(time lt stimulus_at)
-let share = mean(inside)
-if share eq 0
-  echo "startup: no RFOUT before the stimulus"
-  quit 1
-end
-let offset = (time - idle_from)*1e9*inside
-let level = v(rfout)*inside
-let offset_mean = mean(offset)/share
-let level_mean = mean(level)/share
-let drift = (mean(offset*level)/share - offset_mean*level_mean)/(mean(offset*offset)/share - offset_mean^2)
-let residual = (v(rfout) - level_mean - drift*(offset - offset_mean))*inside
-let idle_ratio = (vecmax(residual) - vecmin(residual))/2/(tone_emf*$peak_gain)
-print idle_ratio
-if idle_ratio gt 0.02
-  echo "startup: RFOUT is not quiet before the stimulus"
-  quit 1
-end
-
+set idle_bench = startup
+source $ROOT/benches/idle.ngs
 source $ROOT/benches/tone.ngs
 print tone_gain_error_db
 print rejection_db
