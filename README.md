@@ -96,8 +96,8 @@ schematic results (runs B to D) are in the history of this file.
 
 ## Commands
 
-The project needs ngspice 45, Tcl (tclsh with tcllib), make, patch, Magic, netgen, KLayout and the
-IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`, which judges the design. Only a
+The project needs ngspice 45, OpenVAF, Tcl (tclsh with tcllib), make, patch, Magic, netgen, KLayout
+and the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`, which judges the design. Only a
 last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that every failure is
 on signoff/pending, and that is the expected verdict while rows stay pending.
 
@@ -114,7 +114,12 @@ Tests, the project's own tests and the whole sign-off run on every configuration
 law on its own configuration (signoff/polagil_core.toml). `make layout` draws the core and the
 bias cell into build/layout/polagil_core.gds and polagil_bias.gds, which that configuration
 checks (DRC, LVS, extraction), and writes the extracted core that both configurations simulate
-(Magic's netlist from `signoff extract`, with selft=0 on every npn13G2 as in the schematic). The design-review runs are make targets that print their figures and
+(Magic's netlist from `signoff extract`, with selft=0 on every npn13G2 as in the schematic).
+`make step-bound` compiles benches/step_bound.va with OpenVAF into build/osdi/, the step bound that
+the start-up and setting-change benches load: ngspice holds one step limit for a whole transient,
+so their power-up or settling runs at a 10 ns limit and only the idle check and the measured window
+at the fine step. `make test`, `make sim`, `make signoff` and `make startup-settings` build it
+first; run it once before calling `signoff sim` on those benches by hand. The design-review runs are make targets that print their figures and
 rewrite their section of doc/runs.md: `make noise-split`, `make kick-table`, `make core-dc`,
 `make level-sweep`, `make rail-inject` and `make startup-settings`.
 
