@@ -66,7 +66,7 @@ alter @ven1[pwl] = [ 0 $&en1_from $&hop_at $&en1_from $&hop_end $&en1_to ]
 alter @ven2[pwl] = [ 0 $&en2_from $&hop_at $&en2_from $&hop_end $&en2_to ]
 
 * 200 ns of idle output before the stimulus kept
-* As in the start-up bench, tran gives the 10 ns limit of the settling after the change and the
+* As in the start-up bench, tran gives the 1 ns limit of the settling after the change and the
 * step bound holds the idle check and the measured window at 60 points a period of f0.
 let blocker_f = 3*$peak_f0
 alter @vtone[sin] = [ 0 $&tone_emf $peak_f0 $&stimulus_at ]
@@ -80,7 +80,7 @@ let stop = window_from + periods/$peak_f0
 set idle_step = "$&step_max"
 altermod @step_bound[fine_from] = idle_from
 altermod @step_bound[fine_step] = step_max
-tran $&step $&stop $&idle_from 10n
+tran $&step $&stop $&idle_from 1n
 
 set idle_bench = hop
 source $ROOT/benches/idle.ngs

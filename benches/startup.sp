@@ -36,10 +36,11 @@ ac dec 200 50meg 3g
 source $ROOT/benches/peak.ngs
 
 * from zero with uic, 200 ns of idle output before the stimulus kept
-* ngspice holds one step limit for a whole transient, so tran gives the power-up's 10 ns and the
+* ngspice holds one step limit for a whole transient, so tran gives the power-up's 1 ns and the
 * step bound holds the idle check and the measured window at 60 points a period of f0. Those 20
 * points a blocker period read the rejection about 0.3 dB high on a known band-pass, against
-* 0.2 dB at the channel bench's 40 points.
+* 0.2 dB at the channel bench's 40 points. At a 10 ns limit the power-up at slow_cold |A| = 0
+* stopped on a step too small at 1.39 us.
 let blocker_f = 3*$peak_f0
 alter @vtone[sin] = [ 0 $&tone_emf $peak_f0 $&stimulus_at ]
 alter @vblocker[sin] = [ 0 $&tone_emf $&blocker_f $&stimulus_at ]
@@ -52,7 +53,7 @@ let stop = window_from + periods/$peak_f0
 set idle_step = "$&step_max"
 altermod @step_bound[fine_from] = idle_from
 altermod @step_bound[fine_step] = step_max
-tran $&step $&stop $&idle_from 10n uic
+tran $&step $&stop $&idle_from 1n uic
 
 set idle_bench = startup
 source $ROOT/benches/idle.ngs
