@@ -53,10 +53,12 @@ let stop = window_from + periods/$peak_f0
 set idle_step = "$&step_max"
 altermod @step_bound[fine_from] = idle_from
 altermod @step_bound[fine_step] = step_max
+* The transient pauses at the stimulus for the idle check, so that a run that fails it stops there.
+stop when time = $&stimulus_at
 tran $&step $&stop $&idle_from 1n uic
-
 set idle_bench = startup
 source $ROOT/benches/idle.ngs
+resume
 source $ROOT/benches/tone.ngs
 print tone_gain_error_db
 print rejection_db
