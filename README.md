@@ -67,6 +67,8 @@ judges the extracted core with the extracted bias cell.
 | q_range, \|A\| = 0/1/2/3 | 3.5 to 7 | 4.85 / 3.83 / 3.97 / 5.62 | 4.87 / 4.05 / 4.34 / 6.21 | 5.18 / 4.09 / 4.41 / 6.80 | yes | extracted core, H |
 | step_decays, \|A\| = 0/1/2/3 | <= 0.1 | 0.0045 / 0.0033 / 0.0020 / 0.0004 | 0.0006 / 0.0003 / 0.0001 / 0.0001 | 0.0003 / 0.0001 / 0.0005 / 0.0006 | yes | extracted core, H |
 | startup (dB), \|A\| = 0/3 | >= 15 | 22.8 / 35.1 | 21.3 / none | 24.4 / 36.8 | no | extracted core, H |
+| hop (dB), \|A\| = 0 to 3 | >= 15 | none | none | none | no | extracted core, single runs |
+| startup_settings (dB), \|A\| = 0/1/2/3 | >= 15 | | 21.3 / 29.1 / 32.5 / none | | no | extracted core, single runs |
 | noise (nV/rtHz), \|A\| = 3 | <= 12 | 14.5 | 13.4 | 15.6 | no | extracted core, H |
 | s11 (dB), worst of the four settings | >= 10 | 29.4 | 31.8 | 26.8 | yes | extracted core, H |
 | power (mW), \|A\| = 3 | <= 32 | 24.5 | | | yes | extracted core, H |
@@ -93,6 +95,29 @@ Run H took 50 minutes 16 seconds on this machine's 8 cores, as measured by `time
 extracted core. It passed its 86 tests, ended SIGNOFF OPEN on signoff/polagil.toml and SIGNOFF PASS
 on signoff/polagil_core.toml with both planted faults caught, and exited with status 0. The earlier
 schematic results (runs B to D) are in the history of this file.
+
+The rows hop and startup_settings came after run H. Their figures come from single `signoff sim`
+runs of commit b9fa47e on the extracted core, from 19:29 to 21:27 UTC on 2026-12-24, on this machine
+while other jobs shared it (signoff/pending names each run). After the enables move from |A| = 0 to
+3, RFOUT is not quiet before the stimulus at any corner (doc/failures.md), so hop has no figure. The
+start-up bench of that commit runs the power-up at a 1 ns step limit and only the idle check and the
+measured window at the fine step, and stops at the stimulus when the idle check fails. It gave the
+six startup runs as run H gives them to the digit shown above, and at slow_cold |A| = 3 an idle
+ratio of 3.45 against run H's 3.47. Run H's bench, rerun the same day, read 22.79 dB at tt |A| = 0
+and 36.82 dB at fast_hot |A| = 3 against 22.80 and 36.82 dB, with the same tone gain errors (-1.47
+and -0.23 dB). Its fast_hot run hit the 40-minute cut-off under `signoff sim` and was finished by
+ngspice on the same deck. The runs took these times under that load:
+
+| bench | tt | slow_cold | fast_hot | cut-off |
+|---|---|---|---|---|
+| startup, \|A\| = 0 | 7.0 min (run H's bench: 19.9) | 6.2 min | 7.4 min | 40 min |
+| startup, \|A\| = 1/2 | | 12.7 / 17.7 min | | 40 min |
+| startup, \|A\| = 3 | 24.0 min | 18.6 min, stopped at the idle check | 26.6 min (run H's bench: 57.3) | 40 min |
+| hop, \|A\| = 0 to 3, stopped at the idle check | 29.7 min | 23.9 min | 33.4 min | 70 min |
+
+The runs at |A| = 3 take more than half of their cut-off under such a load. Most of their time is
+the fine step itself, about 80,000 points at fast_hot as in run H's bench, and in the runs that stop
+at the idle check the oscillation, which holds the step short from the power-up or the change on.
 
 ## Commands
 

@@ -380,3 +380,14 @@ corner decays (pole Q 7.15, doc/runs.md), so the filter is stable about its oper
 stress runs already show the core ending its power-up with L near 2.05 V against 0.84 V at the
 operating point. The cause is not found yet. On the schematic the same run met the row (28.8 dB,
 run B).
+
+## Setting change from |A| = 0 to 3 lands in the limit cycle
+
+The setting-change bench (benches/hop.sp) starts from the operating point at |A| = 0 and moves the
+enables to |A| = 3 with 2 ns edges at 20 ns. At every corner RFOUT swings before the stimulus, 2 us
+after the change: 4.39 times the tone's expected amplitude at tt, 3.48 at slow_cold and 3.81 at
+fast_hot, against the bound of 0.02 (`signoff sim signoff/polagil.toml hop --corner C --at acode=3`
+on the extracted core, commit b9fa47e, ended 20:07, 20:12 and 20:41 UTC on 2026-12-24). A power-up
+at |A| = 3 is quiet at tt and fast_hot (run H), so the change reaches the large-signal state that
+the power-up at slow_cold reaches, while the operating point at |A| = 3 stays stable in small
+signal (kick table). The cause is not found yet.
