@@ -185,3 +185,28 @@ doc/runs.md.
   (doc/layout.md). Both pass DRC and LVS in signoff/polagil_core.toml, whose planted fault (a unit
   on the wrong slice's bias) LVS catches, and core_tuning_law holds there on both extractions at
   the three corners. signoff/polagil.toml simulates the extracted core in every bench.
+
+Findings on the second cut
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H3
+     - Powered up at slow_cold |A| = 3, or moved from |A| = 0 to 3, the
+       filter oscillates.
+     - blocking
+     - None yet; three attempts failed. Damping must grow with B's swing.
+     - Rows startup, startup_settings, hop; doc/failures.md.
+   * - Doc1
+     - README claimed a channel and stability everywhere, with no level.
+     - misleading
+     - Claims narrowed to the operating point at three corners; -40 dBm
+       stated, -30 dBm fails.
+     - Channel runs named in README.

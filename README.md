@@ -10,10 +10,13 @@ whole unit conveyors, 3, 8 and 15 of them for |A| = 1, 2 and 3, so that the loop
 constant instead of the bandwidth.
 
 This is the second cut. Its leaves are SPICE schematics, and its core is also drawn in Magic, clean
-in DRC and LVS. It selects a channel at every setting and corner, its tuning law, base frequency, Q,
-step response, start-up, input match and power hold at every corner they name. A kick from its
-operating point decayed at every setting and corner (doc/runs.md, run before the last 4.5% change of
-the lead resistors, and at tt |A| = 3 after it). The table below gives each row's figures, and
+in DRC and LVS. From its DC operating point it selects a channel at every setting at tt, slow_cold
+and fast_hot, and its tuning law, base frequency, Q, step response, input match and power hold at
+every corner they name. At |A| = 3 it also has a second, oscillating state. At slow_cold |A| = 3
+it powers up oscillating, and a change from |A| = 0 to 3 in operation leaves it oscillating at tt,
+slow_cold and fast_hot. The project has not yet run the crossings of the supply, temperature and
+passives ranges, where the design review of the second cut (finding H12) measured Q outside 3.5 to
+7, up to 45 at ff, 3.0 V, -40 C and |A| = 3. The table below gives each row's figures, and
 signoff/pending lists every row that is not met.
 
 ## Block diagram
@@ -76,14 +79,23 @@ judges the extracted core with the extracted bias cell.
 | lv_stress (V), worst of the four settings | <= 1.2 | 1.25 | 1.18 | 1.18 | no | extracted core, H |
 | core_tuning_law (%), \|A\| = 1/2/3 | <= 6 | 0.24 / 3.66 / 5.83 | 1.41 / 3.86 / 5.73 | 0.96 / 3.28 / 4.62 | yes | extracted core and bias cell, H |
 
-The Q figures are signed, and every one is positive, so the filter is stable at every setting and
-corner on the extracted core. Kicks with no input decay at every setting and corner on the extracted
-core too (`make kick-table`, doc/runs.md, before the Q slices' current rose by 10%). The start-up
-run at slow_cold |A| = 3 stops on its own check, because RFOUT is not quiet before the stimulus
-(doc/failures.md), so it has no figure. In mismatch 4 of the 48 runs gave no value (all at |A| = 3, cut
-off in the transient operating point search). The rows of the Verilog-A model, the logic and
-its flow are not built yet and have no figure. Everything that is not met stands in
-signoff/pending.
+The tone at f0 and the blocker at 3 f0 are each -40 dBm available from the 50-ohm source. At -30 dBm
+each the channel row fails at ss, 3.6 V, -40 C, |A| = 0, where the tone comes out 8.67 dB under the
+AC gain against 2.22 dB at -40 dBm (`signoff sim signoff/polagil.toml channel --corner slow_cold
+--at acode=0 --at vdd=3.6`, with and without `--at tone_emf=20m`, commit fd03900, 21:20 to 21:30 UTC
+on 2026-12-24).
+
+The Q figures are signed, and every one is positive, so the filter is stable in small signal at
+every setting at these three corners. Kicks of 10 mV for 100 ps at the source decay at every setting
+and corner on the extracted core too (`make kick-table`, doc/runs.md, before the Q slices' current
+rose by 10%). It is not stable in large signal. A 0.3 mA, 5 ns pulse into L from the operating
+point leaves it oscillating near 228 MHz at slow_cold |A| = 3 (B 0.55 V peak-to-peak), and also at
+tt |A| = 3 and 2, while fast_hot |A| = 3 decays (design decks of doc/failures.md). The same state
+stops the start-up runs at slow_cold |A| = 3 and the setting-change runs at every corner on their
+idle check, so those runs have no figure. Three repair attempts are recorded in doc/failures.md,
+and none is in the design. In mismatch 4 of the 48 runs gave no value (all at |A| = 3, cut off in
+the transient operating point search). The rows of the Verilog-A model, the logic and its flow are
+not built yet and have no figure. Everything that is not met stands in signoff/pending.
 
 The drawn core (doc/layout.md) measures 193,190 um2 and the drawn bias cell 206,190 um2. Both pass
 the kit's KLayout DRC with no error and match their schematics in LVS, and the planted layout fault
@@ -97,27 +109,23 @@ on signoff/polagil_core.toml with both planted faults caught, and exited with st
 schematic results (runs B to D) are in the history of this file.
 
 The rows hop and startup_settings came after run H. Their figures come from single `signoff sim`
-runs of commit b9fa47e on the extracted core, from 19:29 to 21:27 UTC on 2026-12-24, on this machine
-while other jobs shared it (signoff/pending names each run). After the enables move from |A| = 0 to
-3, RFOUT is not quiet before the stimulus at any corner (doc/failures.md), so hop has no figure. The
-start-up bench of that commit runs the power-up at a 1 ns step limit and only the idle check and the
-measured window at the fine step, and stops at the stimulus when the idle check fails. It gave the
-six startup runs as run H gives them to the digit shown above, and at slow_cold |A| = 3 an idle
-ratio of 3.45 against run H's 3.47. Run H's bench, rerun the same day, read 22.79 dB at tt |A| = 0
-and 36.82 dB at fast_hot |A| = 3 against 22.80 and 36.82 dB, with the same tone gain errors (-1.47
-and -0.23 dB). Its fast_hot run hit the 40-minute cut-off under `signoff sim` and was finished by
-ngspice on the same deck. The runs took these times under that load:
+runs of commit b9fa47e on the extracted core, from 19:29 to 21:27 UTC on 2026-12-24, while other
+jobs shared the machine (signoff/pending names each run). That start-up bench runs the power-up at
+a 1 ns step limit and only the idle check and the measured window at the fine step, which a
+Verilog-A step bound holds (benches/step_bound.va), and it stops at the stimulus when the idle check
+fails. It gives the six startup runs of run H to the digit shown above, and an idle ratio of 3.45
+at slow_cold |A| = 3 against run H's 3.47. The runs took these times under that load:
 
 | bench | tt | slow_cold | fast_hot | cut-off |
 |---|---|---|---|---|
-| startup, \|A\| = 0 | 7.0 min (run H's bench: 19.9) | 6.2 min | 7.4 min | 40 min |
+| startup, \|A\| = 0 | 7.0 min | 6.2 min | 7.4 min | 40 min |
 | startup, \|A\| = 1/2 | | 12.7 / 17.7 min | | 40 min |
-| startup, \|A\| = 3 | 24.0 min | 18.6 min, stopped at the idle check | 26.6 min (run H's bench: 57.3) | 40 min |
+| startup, \|A\| = 3 | 24.0 min | 18.6 min, stopped at the idle check | 26.6 min | 40 min |
 | hop, \|A\| = 0 to 3, stopped at the idle check | 29.7 min | 23.9 min | 33.4 min | 70 min |
 
-The runs at |A| = 3 take more than half of their cut-off under such a load. Most of their time is
-the fine step itself, about 80,000 points at fast_hot as in run H's bench, and in the runs that stop
-at the idle check the oscillation, which holds the step short from the power-up or the change on.
+Run H's bench took 19.9 min at tt |A| = 0 and 57.3 min at fast_hot |A| = 3 in the same conditions.
+The runs at |A| = 3 still take more than half of their cut-off under such a load, because most of
+their time is the fine step itself, about 80,000 points at fast_hot.
 
 ## Commands
 

@@ -378,8 +378,8 @@ current 10% higher (`signoff sim signoff/polagil.toml startup --corner slow_cold
 ended 23:23 UTC, where |A| = 0 gave 21.3 dB). The kick at the same setting and
 corner decays (pole Q 7.15, doc/runs.md), so the filter is stable about its operating point, and the
 stress runs already show the core ending its power-up with L near 2.05 V against 0.84 V at the
-operating point. The cause is not found yet. On the schematic the same run met the row (28.8 dB,
-run B).
+operating point. On the schematic the same run met the row (28.8 dB, run B). The cause is the
+large-signal state of the next entries.
 
 ## Setting change from |A| = 0 to 3 lands in the limit cycle
 
@@ -390,4 +390,57 @@ fast_hot, against the bound of 0.02 (`signoff sim signoff/polagil.toml hop --cor
 on the extracted core, commit b9fa47e, ended 20:07, 20:12 and 20:41 UTC on 2026-12-24). A power-up
 at |A| = 3 is quiet at tt and fast_hot (run H), so the change reaches the large-signal state that
 the power-up at slow_cold reaches, while the operating point at |A| = 3 stays stable in small
-signal (kick table). The cause is not found yet.
+signal (kick table). The cause and three attempts at a repair are in the next entry.
+
+## Large-signal limit cycle at |A| = 2 and 3 (three attempts, open)
+
+At |A| = 3, and at tt also at |A| = 2, the core has a second state: a steady oscillation far below f0, which ngspice's DC
+solution never shows. We reproduce it from the operating point with a 0.3 mA, 5 ns current pulse
+into L, then read B's peak-to-peak swing 250 to 300 ns later. All runs below are design decks on
+copies of the tuning bench's run deck at commit fd03900 (extracted core with the schematics of the
+bias cell, conv_in and conv_out), slow_cold |A| = 3 unless a corner is named, 2026-12-24 16:30 to 20:50 UTC. None of
+these changes is in the design.
+
+The circuit as it stands swings B by 0.547 V peak-to-peak at 228 MHz there, 0.407 V at tt |A| = 3 and
+0.42 V at tt |A| = 2; at fast_hot |A| = 3 the kick decays. A 0.03 mA pulse decays and a 0.1 mA
+pulse already lands in the cycle. The waveform is a relaxation rather than a sine. While L is low,
+the feedback units' B sources (800 uA) charge C_B slowly; once L has risen a few VT, the sixteen
+units (their emitters on the VCMH rail, so their current grows exponentially with L) pull B down in
+about 0.4 ns into saturation (VCE 0.048 V). INT1's npn saturates at B's peak (0.024 V) and so do the
+Q slices' npn (0.007 V), whose folds can only move their damping current by their reference. During
+a 1 us power-up at slow_cold, VCM1 reaches 0.27 V at 1.0 us and 1.67 V at 2.0 us, while L rests on
+its clamp (2.00 V at 1.2 us), which is the kick that starts the cycle there.
+
+Attempt 1, headroom from the DC levels: VCMH 0.21 V lower (the bias cell's VGL resistor at 8 um)
+gave the units 0.67 V VCE at the operating point, and INT1's stack resistor at 8 um gave its npn
+0.81 V. The cycle stays and grows into the room: 0.620, 0.565 and 0.808 V peak-to-peak for the
+lower VCMH, the higher stack and both.
+
+Attempt 2, anti-saturation catches. With ideal catches (a current source into the node that grows
+by 20 mS over 10 mV past a threshold) on B against VCMH, on INT1's stack node against VCM1 and on
+every Q fold node against the Q slices' X, all at 0.35 V, the kick decays. At 0.25 V the cycle
+stays (0.270 V at 374 MHz) with no npn under 0.22 V VCE, so saturation is not what sustains it. A
+catch on B alone decays at 0.35 and 0.15 V and not at 0.25 V. Catches on INT1's stack or the folds
+alone do not help. An ideal catch centred on B's own mean, growing as exp(-v/VT) from a few uA,
+decays at 1, 3 and 10 uA at slow_cold and at 3 uA at tt, and not at 0.3 uA, nor with its centre 40 mV low, nor
+when its mean follows B with 80 ns rather than 1 us. Built in devices (an npn follower from B's
+mean through a matched diode, 3 uA, its collector on a rail held by a 200 uA PMOS and 8 pF) it
+decays at tt |A| = 2 and 3. At slow_cold it decays only when the rail's PMOS current returns into
+VCM1, which lifts VCM1 and B by 64 mV (88 mV at fast_hot); with the current shunted to VSS instead,
+or with the rail as an NMOS follower from VDD, it stays at 0.25 V, because the catch drains its
+collector rail under B within the first swings.
+
+Attempt 3, damping with more range. The Q slices at 2 and 3 times their current, with emitter
+resistors that keep their small-signal conductance (Q 5.10 and 5.21 at |A| = 3), still cycle at
+0.393 and 0.266 V. A Q slice X node held stiff, so that the damping npn grows exponentially too,
+still cycles (0.544 V). Half of the damping as an ideal resistor to an AC ground, with I_Q halved,
+kills the cycle within 100 ns; a quarter of it (slices 2 and 3 at half current with 2.15 kohm
+each) does not (0.361 V).
+
+So the second state is a large-signal relaxation of the class-A loop: the units' current into B is
+unbounded downward, while the damping can move by its reference only. It needs damping whose range
+grows with the swing at B's trough, either a strong catch that holds B within about 5 VT of its
+mean from a supply of several hundred uA, or a Q conveyor whose damping is class AB. Both change
+the core's structure and its DC balance, so they are left for the next cut. The power-up passage
+through the L clamp (VCM1 late) is not mended either, because a kick at the operating point starts the
+same cycle.
