@@ -10,7 +10,7 @@ JOBS ?= 2
 
 CELLS := $(patsubst cells/%.spice,%,$(wildcard cells/*.spice))
 
-.PHONY: netlists sim signoff test check channel unit core noise-split kick-table core-dc level-sweep rail-inject startup-settings ports layout step-bound
+.PHONY: netlists sim signoff test check channel unit core noise-split kick-table core-dc level-sweep rail-inject startup-settings crossings ports layout step-bound
 .DELETE_ON_ERROR:
 
 # A netlist counts as empty when it holds no device line
@@ -119,6 +119,27 @@ startup-settings: netlists $(STEP_BOUND)
 	-signoff sim $(CONFIG) startup -j $(JOBS) --corner $(STARTUP_CORNERS) --at acode=1,2 \
 		--out build/runs/startup
 	tclsh scripts/runs.tcl startup
+
+# Power-up tuning at the crossings of the supply, temperature and passives ranges, settings 0 to 3,
+# and at the three corners for reference. A run is CORNER:TEMP:VDD:VDD_DIG, the enables' level going
+# with the supply. Each run names its conditions and law=1, since signoff sim takes any it leaves
+# out from the rows. The two crossings with the passives against the transistors are the corners
+# of signoff/polagil_crossings.toml.
+CROSSINGS := tt:27:3.3:1.2 slow_cold:-40:3.0:1.08 fast_hot:85:3.6:1.2 \
+	fast_hot:-40:3.0:1.08 fast_hot:-40:3.6:1.2 fast_hot:85:3.0:1.08 \
+	tt:-40:3.0:1.08 tt:-40:3.6:1.2 tt:85:3.0:1.08 tt:85:3.6:1.2 \
+	slow_cold:85:3.0:1.08 slow_cold:85:3.6:1.2
+PASSIVES_CROSSINGS := ss_bcs:-40:3.0:1.08 ff_wcs:85:3.6:1.2
+CROSSING_JOBS ?= 2
+CROSSING_RUN = set -- $$(echo {} | tr : " "); signoff sim $$0 powerup -j 4 --corner $$1 --at acode=0,1,2,3 \
+	--at law=1 --at temp=$$2 --at vdd=$$3 --at vdd_dig=$$4 --out build/runs/crossings/$$1_$$2_$$3 \
+	> build/runs/crossings/$$1_$$2_$$3.log 2>&1
+crossings: netlists layout $(STEP_BOUND)
+	rm -rf build/runs/crossings
+	mkdir -p build/runs/crossings
+	-{ printf '$(CONFIG) %s\n' $(CROSSINGS); printf 'signoff/polagil_crossings.toml %s\n' $(PASSIVES_CROSSINGS); } \
+		| xargs -P $(CROSSING_JOBS) -L 1 sh -c '$(subst {},$$1,$(CROSSING_RUN))'
+	tclsh scripts/runs.tcl crossings
 
 # drawn core: kit PCells, the Magic script, and the core's schematic as one deck for LVS, less the
 # estimated wire loads, which the extraction replaces

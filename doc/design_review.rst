@@ -204,6 +204,12 @@ Findings on the second cut
      - blocking
      - None yet; three attempts failed. Damping must grow with B's swing.
      - Rows startup, startup_settings, hop; doc/failures.md.
+   * - H12
+     - At the crossings of supply, temperature and passives, Q spans 2 to
+       45, f0(0) reaches 248 MHz, and ss 85 C |A| = 3 powers up clamped.
+     - blocking
+     - None yet; three lead and lag attempts failed.
+     - make crossings; crossing rows; doc/failures.md.
    * - Doc1
      - README claimed a channel and stability everywhere, with no level.
      - misleading

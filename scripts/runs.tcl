@@ -20,7 +20,7 @@ proc runs::collect {folder bench} {
         [glob -nocomplain -directory $folder -join * spec $bench * run.log]]
     foreach log [lsort $logs] {
         set where [file tail [file dirname $log]]
-        if {![regexp {^(tt|slow_cold|fast_hot)(?:_(.*))?$} $where -> corner rest]} {
+        if {![regexp {^(tt|slow_cold|fast_hot|ss_bcs|ff_wcs)(?:_(.*))?$} $where -> corner rest]} {
             fail "unexpected run folder $where"
         }
         set at [dict create]
@@ -67,7 +67,7 @@ proc runs::table {header rows} {
 }
 
 proc runs::order {runs args} {
-    set rank {tt 0 slow_cold 1 fast_hot 2}
+    set rank {tt 0 slow_cold 1 fast_hot 2 ss_bcs 3 ff_wcs 4}
     set keyed {}
     foreach run $runs {
         set key [list [dict get $rank [dict get $run corner]]]

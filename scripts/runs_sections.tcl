@@ -218,3 +218,55 @@ signoff/polagil.toml ports --corner C --at acode=N`) on the schematic, [design],
 
 [table {corner {\|A\|} {conv_in R (kohm)} {conv_in C (fF)} {conv_in DC into B (uA)} {conv_out R (ohm)} {conv_out C (fF)} {conv_out input (V)}} $rows][misses $runs b_r_kohm]"
 }
+
+# MOS and HBT, passives, temperature and supply of each corner that the crossings start from
+set runs::cornerConditions {
+    tt {tt typical 27 3.3} slow_cold {ss wcs -40 3.0} fast_hot {ff bcs 85 3.6}
+    ss_bcs {ss bcs -40 3.0} ff_wcs {ff wcs 85 3.6}
+}
+
+proc runs::section_crossings {folder} {
+    set keyed {}
+    foreach run [collect $folder powerup] {
+        lassign [dict get $::runs::cornerConditions [dict get $run corner]] process passives temp vdd
+        if {[dict exists $run at temp]} {set temp [dict get $run at temp]}
+        if {[dict exists $run at vdd]} {set vdd [dict get $run at vdd]}
+        dict set run conditions [list $process $passives [format %g $temp] [format %.1f $vdd]]
+        lappend keyed [list [list $process $passives $temp $vdd [at $run acode]] $run]
+    }
+    set rows {}
+    foreach item [lsort -index 0 -command runs::compareConditions $keyed] {
+        set run [lindex $item 1]
+        lassign [dict get $run conditions] process passives temp vdd
+        lappend rows [list $process $passives $temp $vdd [at $run acode] [figure $run b_swing_mv %.3g] \
+            [figure $run f0_mhz %.1f] [figure $run q %.3g] [figure $run law_error_pct %.2f]]
+    }
+    set runs [lmap item $keyed {lindex $item 1}]
+    return "## Power-up tuning at the crossings
+
+The powerup bench (supply, references and enables ramped from zero over 0.5 us, B's swing over
+the last 300 ns of 2.5 us, then AC of S21 from the operating point that equals the state reached)
+at settings 0 to 3, at the crossings and at the three corners, from `make crossings` (`signoff sim
+signoff/polagil.toml powerup --corner C --at acode=0,1,2,3 --at law=1 --at temp=T --at vdd=V
+--at vdd_dig=D`, and signoff/polagil_crossings.toml for the passives against the transistors) on
+the extracted core, [design], [times $runs]. HBT follows the MOS corner. The enables are driven
+at 1.08 V with a 3.0 V supply and 1.2 V with 3.6 V. Q is signed, and the law error compares f0
+with f0 at setting 0 from its own power-up. The specification asks for Q from 3.5 to 7, f0 at
+setting 0 from 160 to 240 MHz and a law error of at most 6%, and the bench's own bound on B's
+swing is 1 mV.
+
+[table {MOS {passives} {temp (C)} {VDD (V)} {\|A\|} {B swing (mV)} {f0 (MHz)} Q {law error (%)}} $rows][misses $runs q]"
+}
+
+proc runs::compareConditions {a b} {
+    set rank {tt 0 ss 1 ff 2 typical 0 wcs 1 bcs 2}
+    foreach x $a y $b index {0 1 2 3 4} {
+        if {$index < 2} {
+            set x [dict get $rank $x]
+            set y [dict get $rank $y]
+        }
+        if {$x < $y} {return -1}
+        if {$x > $y} {return 1}
+    }
+    return 0
+}

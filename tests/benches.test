@@ -118,12 +118,12 @@ foreach case [lsort [glob -directory $cases {{bench,peak,tone,fixture}check_*.sp
 # The benches take the shared fixture and scripts, not copies of them
 test bench-shared-files {every filter bench includes the fixture, and the peak, tone and idle benches source the scripts} -body {
     set missing {}
-    foreach bench {channel tuning step startup noise match power kick hop} {
+    foreach bench {channel tuning step startup noise match power kick hop powerup} {
         set text [readText [file join $root benches $bench.sp]]
         if {![regexp -line {^\.include benches/fixture\.sp$} $text]} {lappend missing "$bench: fixture"}
         if {[regexp -line {^(rsrc|xdut|rload|vdd) } $text]} {lappend missing "$bench: own copy of the fixture"}
     }
-    foreach bench {channel tuning startup noise hop} {
+    foreach bench {channel tuning startup noise hop powerup} {
         set text [readText [file join $root benches $bench.sp]]
         if {![regexp -line {^\s*source \$ROOT/benches/peak\.ngs$} $text]} {lappend missing "$bench: peak script"}
         if {[regexp {gain\[index\] gt} $text]} {lappend missing "$bench: own peak search"}
@@ -136,6 +136,9 @@ test bench-shared-files {every filter bench includes the fixture, and the peak, 
         set text [readText [file join $root benches $bench.sp]]
         if {![regexp -line {^\s*source \$ROOT/benches/idle\.ngs$} $text]} {lappend missing "$bench: idle script"}
         if {[regexp {let idle_ratio} $text]} {lappend missing "$bench: own idle check"}
+    }
+    foreach bench {startup hop powerup} {
+        set text [readText [file join $root benches $bench.sp]]
         if {![regexp -line {^\s*pre_osdi \$ROOT/build/osdi/polagil_step_bound\.osdi$} $text]} {lappend missing "$bench: step bound"}
     }
     set missing

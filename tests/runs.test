@@ -132,6 +132,21 @@ test runs-record-units {feedback unit span of the core DC section} -body {
     list $status [regexp {\| tt \| 1 \| 50 \| 40 to 50 \|} $text] [regexp {\| tt \| 2 \| 50 \| no value \|} $text]
 } -result {0 1 1}
 
+# Conditions come from the corner unless the run's folder names them, and the rows sort by process,
+# passives, temperature and supply whatever the folders' order.
+test runs-record-crossings {crossings section from a run tree} -body {
+    set tree [runTree powerup {
+        corners tt_acode_3.0 runs_powerup_settled.txt
+        hot slow_cold_acode_3.0_temp_85.0_vdd_3.6_vdd_dig_1.2 runs_powerup_nopeak.txt
+        passives ss_bcs_acode_1.0 runs_powerup_settled.txt
+        cold tt_acode_3.0_temp_-40.0_vdd_3.0_vdd_dig_1.08 runs_powerup_oscillating.txt
+    }]
+    lassign [section crossings $tree] status text
+    list $status \
+        [regexp {\| tt \| typical \| -40 \| 3.0 \| 3 \| 545 \| 787.1 \| 6.21 \| 5.78 \|\n\| tt \| typical \| 27 \| 3.3 \| 3 \| 0.00194 \| 876.4 \| 5.62 \| 5.75 \|\n\| ss \| wcs \| 85 \| 3.6 \| 3 \| no value \| no value \| no value \| no value \|\n\| ss \| bcs \| -40 \| 3.0 \| 1 \|} $text] \
+        [regexp -- {- slow_cold acode = 3 temp = 85 vdd = 3.6 vdd_dig = 1.2 \([^)]*\): peak: no peak inside the sweep} $text]
+} -result {1 1 1}
+
 test runs-record-empty {no run of the bench fails} -body {
     set tree [runTree kick {tt_0 tt_acode_0.0 runs_kick_decaying.txt}]
     lassign [runScript runs.tcl noise $tree [file join $tree runs.md]] status figures output

@@ -14,10 +14,15 @@ in DRC and LVS. From its DC operating point it selects a channel at every settin
 and fast_hot, and its tuning law, base frequency, Q, step response, input match and power hold at
 every corner they name. At |A| = 3 it also has a second, oscillating state. At slow_cold |A| = 3
 it powers up oscillating, and a change from |A| = 0 to 3 in operation leaves it oscillating at tt,
-slow_cold and fast_hot. The project has not yet run the crossings of the supply, temperature and
-passives ranges, where the design review of the second cut (finding H12) measured Q outside 3.5 to
-7, up to 45 at ff, 3.0 V, -40 C and |A| = 3. The table below gives each row's figures, and
-signoff/pending lists every row that is not met.
+slow_cold and fast_hot. At the crossings of the supply, temperature and passives ranges it leaves
+its window. Cold, with typical or fast transistors, Q at |A| = 2 and 3 rises over 7, up to 45 at
+ff, -40 C, 3.0 V, and the filter powers up oscillating at |A| = 3 (and at |A| = 2 at ff, 3.0 V).
+Hot, with typical or slow transistors, Q at |A| = 1 and 2 falls under 3.5, down to 2.5 at ss,
+85 C, and at ss, 85 C, |A| = 3 it powers up with L on its clamp and passes no band. f0 at |A| = 0
+is 248.5 MHz at ff, -40 C, 3.6 V, over its 240 MHz. With the passives against the transistors, Q
+runs from 2.2 (ff MOS, slow passives, 85 C) to 30 (ss MOS, fast passives, -40 C, where |A| = 2
+and 3 power up oscillating). The table below gives each row's figures, and signoff/pending lists every row that
+is not met.
 
 ## Block diagram
 
@@ -97,6 +102,19 @@ and none is in the design. In mismatch 4 of the 48 runs gave no value (all at |A
 the transient operating point search). The rows of the Verilog-A model, the logic and its flow are
 not built yet and have no figure. Everything that is not met stands in signoff/pending.
 
+The rows at the crossings of the ranges are the project's own, in signoff/polagil.toml and, for
+the passives against the transistors, signoff/polagil_crossings.toml. Each holds the settings where
+the filter failed there, and every one is unmet (signoff/pending gives each figure). Their figures
+come from `make crossings` (doc/runs.md) on the extracted core of commit 35fe725, the circuit as it
+stands, from 00:10 to 02:35 UTC on 2026-12-25, while other jobs shared the machine. The power-up
+bench gives the three corners' Q, f0 and law of run H to within 0.01 at every setting. The runs at
+tt, 85 C, at ss, 85 C, 3.6 V (|A| = 0 to 2), at tt, -40 C, 3.6 V, |A| = 3, with ss MOS and fast
+passives at |A| = 3 and with ff MOS and slow passives were stopped unfinished at 02:35 UTC, their
+operating point search past 20 minutes under that load;
+those rows quote the design review of the second cut (finding H12) or the tuning bench, as
+signoff/pending says. Three recorded repair attempts (doc/failures.md) did not bring Q into 3.5
+to 7 at the crossings, and none is in the design.
+
 The drawn core (doc/layout.md) measures 193,190 um2 and the drawn bias cell 206,190 um2. Both pass
 the kit's KLayout DRC with no error and match their schematics in LVS, and the planted layout fault
 is caught by LVS. The planted circuit fault (slice 0's bias output at twice its width) takes f0 at
@@ -149,12 +167,15 @@ bias cell into build/layout/polagil_core.gds and polagil_bias.gds, which that co
 checks (DRC, LVS, extraction), and writes the extracted core that both configurations simulate
 (Magic's netlist from `signoff extract`, with selft=0 on every npn13G2 as in the schematic).
 `make step-bound` compiles benches/step_bound.va with OpenVAF into build/osdi/, the step bound that
-the start-up and setting-change benches load: ngspice holds one step limit for a whole transient,
-so their power-up or settling runs at a 10 ns limit and only the idle check and the measured window
-at the fine step. `make test`, `make sim`, `make signoff` and `make startup-settings` build it
-first; run it once before calling `signoff sim` on those benches by hand. The design-review runs are make targets that print their figures and
-rewrite their section of doc/runs.md: `make noise-split`, `make kick-table`, `make core-dc`,
-`make level-sweep`, `make rail-inject` and `make startup-settings`.
+the start-up, setting-change and power-up benches load: ngspice holds one step limit for a whole
+transient, so their power-up or settling runs at a 1 ns limit (0.5 ns in the power-up bench) and
+only the idle check and the measured windows at the fine step. `make test`, `make sim`,
+`make signoff`, `make startup-settings` and `make crossings` build it first; run it once before
+calling `signoff sim` on those benches by hand. The design-review runs are make targets that print
+their figures and rewrite their section of doc/runs.md: `make noise-split`, `make kick-table`,
+`make core-dc`, `make level-sweep`, `make rail-inject`, `make startup-settings` and
+`make crossings`. The last runs the power-up bench at every setting at the crossings of the supply,
+temperature and passives ranges and at the three corners, about an hour on eight cores.
 
 ## Documents
 

@@ -444,3 +444,54 @@ mean from a supply of several hundred uA, or a Q conveyor whose damping is class
 the core's structure and its DC balance, so they are left for the next cut. The power-up passage
 through the L clamp (VCM1 late) is not mended either, because a kick at the operating point starts the
 same cycle.
+
+## Q and the power-up state at the crossings of the ranges (three attempts, open)
+
+At the crossings of the supply, temperature and passives ranges the filter leaves its window
+(`make crossings`, doc/runs.md, extracted core). Cold with typical or fast transistors, Q at
+|A| = 2 and 3 rises to 45 and the filter powers up oscillating; hot with typical or slow
+transistors, or with slow passives, Q at |A| = 1 and 2 falls to 2 to 3.4; f0 at |A| = 0 is
+248.5 MHz at ff, -40 C, 3.6 V; at ss, 85 C, |A| = 3 the power-up and the plain operating point
+both end with L on its clamp (2.19 V against VCMH 1.45 V), where S21 has no band-pass peak.
+
+Cause. Q at |A| = 3 is the small difference of a large excess lag in the loop and the lead of RB
+in series with C_B, which were matched at tt, slow_cold and fast_hot, where process and temperature
+move together. One factor at a time from tt, 27 C, 3.3 V (tuning bench, design configuration on the
+extracted core, 2026-12-25 00:00 to 00:40 UTC), Q at |A| = 3 is 5.62; 6.70 and 4.79 with ss and ff MOS; 6.21 and 5.06 with slow
+and fast HBT; 8.10 and 4.35 with fast and slow resistors;
+10.13 and 3.88 with fast and slow MIM; 19.24 and 3.14 with fast and slow passives together; 11.19
+at -40 C and 3.0 V. RB is rsil, 34.9, 44.0 and 52.0 ohm at -40, 27 and 85 C (ngspice op of the
+device), so its lead falls in the cold, where the lag needs more of it. A resistor cannot serve
+both ends: fast passives lower R and raise f0 together, so they call for more lead, while a
+negative temperature coefficient would take the lead down when hot and up when cold. Every lead
+also moves f0 at |A| = 3, so lead bought against the lag costs tuning-law error.
+
+Attempt 1, a lead that does not move with temperature: RB as rppd (8.38 by 1.15 um, 44.2, 44.0
+and 43.9 ohm at -40, 27 and 85 C), powerup bench at |A| = 1 and 3. Q at tt stays 5.62. At tt,
+-40 C, 3.0 V, Q at |A| = 3 falls from 11.19 to 6.32, but the filter still powers up oscillating
+(B 637 mV). At slow_cold Q at |A| = 1 falls to 3.39 and the law error at |A| = 3 rises to 8.13%,
+both outside their limits. At ff, -40 C, 3.0 V, |A| = 3 still oscillates (Q 10.6, B 752 mV), and
+ss, 85 C, |A| = 3 still has no peak.
+
+Attempt 2, the lag at its source: the sixteen unit followers on L at twice their current (every
+current-source finger on their outputs doubled), RB trimmed to 41.2 ohm for Q 5.57 at tt, tuning
+bench at the nine corners. The followers turn out to be a small part of the lag: 1/Q at |A| = 3
+moves by 0.005 or less at every corner where both cores ran (tt 0.178 against 0.179, tt -40 C
+0.089 and 0.089, ff -40 C 0.022 and 0.020, ss MOS with fast passives -0.056 and -0.060), while
+the law error at tt rises from 5.75 to 8.59% and the power at tt |A| = 3 from 24.5 to 30.3 mW.
+At tt 85 C and ff MOS with slow passives, |A| = 3 then settles with L on its clamp. Doubling the
+follower devices with their current gave Q 52.0 at ff -40 C and a law error of 12.6% at tt.
+
+Attempt 3, a lead with a strong negative temperature coefficient: RB as rhigh (20 by 0.55 um),
+powerup bench at |A| = 3. At tt -40 C, 3.0 V the filter powers up quiet with Q 4.62, but the law
+error is 8.44% there and 6.19% at tt. With ss MOS and fast passives Q is 65 and the filter powers
+up oscillating (B 618 mV), worse than with rsil, since rhigh moves 25% with the passives corner.
+
+The attempts ran on copies of the extracted core and its schematic with only those devices
+changed (design configurations under build/design, not committed), from 00:20 to 01:30 UTC on
+2026-12-25. None of the three lands. The lead and the damping cannot be matched to a lag that moves with
+temperature one way and with the passives the other, while each lead step moves f0. The lag must
+come down severalfold at its source, in the npn and the nodes of INT1 and the units rather than in
+the followers' current, and the large-signal state of core_second_state must go, before any lead
+can hold Q in 3.5 to 7 at every crossing. The rows at the crossings stay pending with their
+figures.

@@ -242,3 +242,99 @@ signoff/polagil.toml ports --corner C --at acode=N`) on the schematic, commit 83
 | fast_hot | 2 | 560 | 49.4 | 1.05 | 355.1 | 46.2 | 1.093 |
 | fast_hot | 3 | 299 | 50.6 | 1.40 | 356.5 | 46.7 | 1.093 |
 <!-- end ports -->
+
+<!-- run crossings -->
+## Power-up tuning at the crossings
+
+The powerup bench (supply, references and enables ramped from zero over 0.5 us, B's swing over
+the last 300 ns of 2.5 us, then AC of S21 from the operating point that equals the state reached)
+at settings 0 to 3, at the crossings and at the three corners, from `make crossings` (`signoff sim
+signoff/polagil.toml powerup --corner C --at acode=0,1,2,3 --at law=1 --at temp=T --at vdd=V
+--at vdd_dig=D`, and signoff/polagil_crossings.toml for the passives against the transistors) on
+the extracted core, commit 35fe725, 2026-12-25 00:18 to 2026-12-25 02:29 UTC. HBT follows the MOS corner. The enables are driven
+at 1.08 V with a 3.0 V supply and 1.2 V with 3.6 V. Q is signed, and the law error compares f0
+with f0 at setting 0 from its own power-up. The specification asks for Q from 3.5 to 7, f0 at
+setting 0 from 160 to 240 MHz and a law error of at most 6%, and the bench's own bound on B's
+swing is 1 mV.
+
+| MOS | passives | temp (C) | VDD (V) | \|A\| | B swing (mV) | f0 (MHz) | Q | law error (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | typical | -40 | 3.0 | 0 | 0.0024 | 206.8 | 5.58 | 0.00 |
+| tt | typical | -40 | 3.0 | 1 | 0.00234 | 418.4 | 5 | 1.18 |
+| tt | typical | -40 | 3.0 | 2 | 0.00229 | 637.7 | 6.08 | 2.79 |
+| tt | typical | -40 | 3.0 | 3 | 658 | 854.5 | 11.2 | 3.31 |
+| tt | typical | -40 | 3.6 | 0 | 0.00221 | 222.7 | 5.66 | 0.00 |
+| tt | typical | -40 | 3.6 | 1 | 0.00215 | 446.6 | 4.82 | 0.26 |
+| tt | typical | -40 | 3.6 | 2 | 0.00211 | 679.5 | 5.53 | 1.70 |
+| tt | typical | -40 | 3.6 | 3 | no value | no value | no value | no value |
+| tt | typical | 27 | 3.3 | 0 | 0.00198 | 207.2 | 4.85 | 0.00 |
+| tt | typical | 27 | 3.3 | 1 | 0.00197 | 418.2 | 3.83 | 0.93 |
+| tt | typical | 27 | 3.3 | 2 | 0.00196 | 643.8 | 3.97 | 3.58 |
+| tt | typical | 27 | 3.3 | 3 | 0.00194 | 876.4 | 5.62 | 5.75 |
+| tt | typical | 85 | 3.0 | 0 | no value | no value | no value | no value |
+| tt | typical | 85 | 3.0 | 1 | no value | no value | no value | no value |
+| tt | typical | 85 | 3.0 | 2 | no value | no value | no value | no value |
+| tt | typical | 85 | 3.0 | 3 | no value | no value | no value | no value |
+| tt | typical | 85 | 3.6 | 0 | no value | no value | no value | no value |
+| tt | typical | 85 | 3.6 | 1 | no value | no value | no value | no value |
+| tt | typical | 85 | 3.6 | 2 | no value | no value | no value | no value |
+| tt | typical | 85 | 3.6 | 3 | no value | no value | no value | no value |
+| ss | wcs | -40 | 3.0 | 0 | 0.00467 | 186.0 | 4.87 | 0.00 |
+| ss | wcs | -40 | 3.0 | 1 | 0.00591 | 377.4 | 4.05 | 1.45 |
+| ss | wcs | -40 | 3.0 | 2 | 0.00658 | 579.8 | 4.34 | 3.90 |
+| ss | wcs | -40 | 3.0 | 3 | 546 | 787.1 | 6.21 | 5.78 |
+| ss | wcs | 85 | 3.0 | 0 | 0.00972 | 171.9 | 3.77 | 0.00 |
+| ss | wcs | 85 | 3.0 | 1 | 0.00976 | 351.7 | 2.8 | 2.29 |
+| ss | wcs | 85 | 3.0 | 2 | 0.0107 | 548.5 | 2.54 | 6.35 |
+| ss | wcs | 85 | 3.0 | 3 | no value | no value | no value | no value |
+| ss | wcs | 85 | 3.6 | 0 | no value | no value | no value | no value |
+| ss | wcs | 85 | 3.6 | 1 | no value | no value | no value | no value |
+| ss | wcs | 85 | 3.6 | 2 | no value | no value | no value | no value |
+| ss | wcs | 85 | 3.6 | 3 | no value | no value | no value | no value |
+| ss | bcs | -40 | 3.0 | 0 | 0.000603 | 213.3 | 7.62 | 0.00 |
+| ss | bcs | -40 | 3.0 | 1 | 0.000579 | 429.9 | 9.54 | 0.77 |
+| ss | bcs | -40 | 3.0 | 2 | 569 | 644.4 | 30.4 | 0.71 |
+| ss | bcs | -40 | 3.0 | 3 | no value | no value | no value | no value |
+| ff | wcs | 85 | 3.6 | 0 | no value | no value | no value | no value |
+| ff | wcs | 85 | 3.6 | 1 | no value | no value | no value | no value |
+| ff | wcs | 85 | 3.6 | 2 | no value | no value | no value | no value |
+| ff | wcs | 85 | 3.6 | 3 | no value | no value | no value | no value |
+| ff | bcs | -40 | 3.0 | 0 | 0.000542 | 230.6 | 6.59 | 0.00 |
+| ff | bcs | -40 | 3.0 | 1 | 0.000518 | 464.8 | 6.59 | 0.77 |
+| ff | bcs | -40 | 3.0 | 2 | 708 | 701.5 | 9.96 | 1.40 |
+| ff | bcs | -40 | 3.0 | 3 | 770 | 927.9 | 45 | 0.59 |
+| ff | bcs | -40 | 3.6 | 0 | 0.00048 | 248.5 | 6.77 | 0.00 |
+| ff | bcs | -40 | 3.6 | 1 | 0.000463 | 496.3 | 6.39 | 0.15 |
+| ff | bcs | -40 | 3.6 | 2 | 0.000451 | 747.6 | 8.88 | 0.27 |
+| ff | bcs | -40 | 3.6 | 3 | 762 | 989.4 | 26.2 | 0.47 |
+| ff | bcs | 85 | 3.0 | 0 | 0.000581 | 216.5 | 5.11 | 0.00 |
+| ff | bcs | 85 | 3.0 | 1 | 0.00056 | 437.9 | 4.2 | 1.10 |
+| ff | bcs | 85 | 3.0 | 2 | 0.000539 | 672.1 | 4.69 | 3.45 |
+| ff | bcs | 85 | 3.0 | 3 | 0.000534 | 906.7 | 7.63 | 4.68 |
+| ff | bcs | 85 | 3.6 | 0 | 0.000503 | 229.4 | 5.18 | 0.00 |
+| ff | bcs | 85 | 3.6 | 1 | 0.000481 | 461.0 | 4.09 | 0.48 |
+| ff | bcs | 85 | 3.6 | 2 | 0.000457 | 707.2 | 4.41 | 2.75 |
+| ff | bcs | 85 | 3.6 | 3 | 0.000449 | 955.1 | 6.8 | 4.09 |
+
+Runs that gave no figure:
+
+- ff_wcs acode = 0 law = 1 temp = 85 vdd = 3.6 vdd_dig = 1.2 (2026-12-25 02:10 UTC): no q printed
+- ff_wcs acode = 1 law = 1 temp = 85 vdd = 3.6 vdd_dig = 1.2 (2026-12-25 02:15 UTC): no q printed
+- ff_wcs acode = 2 law = 1 temp = 85 vdd = 3.6 vdd_dig = 1.2 (2026-12-25 02:15 UTC): no q printed
+- ff_wcs acode = 3 law = 1 temp = 85 vdd = 3.6 vdd_dig = 1.2 (2026-12-25 02:10 UTC): no q printed
+- slow_cold acode = 3 temp = 85 vdd = 3 vdd_dig = 1.08 (2026-12-25 01:14 UTC): peak: no peak inside the sweep
+- slow_cold acode = 0 law = 1 temp = 85 vdd = 3.6 vdd_dig = 1.2 (2026-12-25 02:10 UTC): no q printed
+- slow_cold acode = 1 law = 1 temp = 85 vdd = 3.6 vdd_dig = 1.2 (2026-12-25 02:15 UTC): no q printed
+- slow_cold acode = 2 law = 1 temp = 85 vdd = 3.6 vdd_dig = 1.2 (2026-12-25 02:15 UTC): no q printed
+- slow_cold acode = 3 law = 1 temp = 85 vdd = 3.6 vdd_dig = 1.2 (2026-12-25 02:09 UTC): peak: no peak inside the sweep
+- ss_bcs acode = 3 law = 1 temp = -40 vdd = 3 vdd_dig = 1.08 (2026-12-25 02:29 UTC): no q printed
+- tt acode = 3 law = 1 temp = -40 vdd = 3.6 vdd_dig = 1.2 (2026-12-25 02:04 UTC): no q printed
+- tt acode = 0 law = 1 temp = 85 vdd = 3 vdd_dig = 1.08 (2026-12-25 02:10 UTC): no q printed
+- tt acode = 1 law = 1 temp = 85 vdd = 3 vdd_dig = 1.08 (2026-12-25 02:14 UTC): no q printed
+- tt acode = 2 law = 1 temp = 85 vdd = 3 vdd_dig = 1.08 (2026-12-25 02:15 UTC): no q printed
+- tt acode = 3 law = 1 temp = 85 vdd = 3 vdd_dig = 1.08 (2026-12-25 02:09 UTC): no q printed
+- tt acode = 0 law = 1 temp = 85 vdd = 3.6 vdd_dig = 1.2 (2026-12-25 02:10 UTC): no q printed
+- tt acode = 1 law = 1 temp = 85 vdd = 3.6 vdd_dig = 1.2 (2026-12-25 02:14 UTC): no q printed
+- tt acode = 2 law = 1 temp = 85 vdd = 3.6 vdd_dig = 1.2 (2026-12-25 02:15 UTC): no q printed
+- tt acode = 3 law = 1 temp = 85 vdd = 3.6 vdd_dig = 1.2 (2026-12-25 02:09 UTC): no q printed
+<!-- end crossings -->
