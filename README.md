@@ -17,10 +17,11 @@ it powers up oscillating, and a change from |A| = 0 to 3 in operation leaves it 
 slow_cold and fast_hot. At the crossings of the supply, temperature and passives ranges it leaves
 its window. Cold, with typical or fast transistors, Q at |A| = 2 and 3 rises over 7, up to 45 at
 ff, -40 C, 3.0 V, and the filter powers up oscillating at |A| = 3 (and at |A| = 2 at ff, 3.0 V).
-Hot, with typical or slow transistors, Q at |A| = 1 and 2 falls under 3.5, down to 2.5 at ss,
-85 C, and at ss, 85 C, |A| = 3 it powers up with L on its clamp and passes no band. f0 at |A| = 0
+Hot, with typical or slow transistors, Q at |A| = 1 and 2 falls under 3.5, down to 2.4 at ss,
+85 C, 3.6 V, and at ss, 85 C, |A| = 3 it powers up with L on its clamp and passes no band. At ff,
+85 C, 3.0 V, Q at |A| = 3 is 7.63. f0 at |A| = 0
 is 248.5 MHz at ff, -40 C, 3.6 V, over its 240 MHz. With the passives against the transistors, Q
-runs from 2.2 (ff MOS, slow passives, 85 C) to 30 (ss MOS, fast passives, -40 C, where |A| = 2
+runs from 2.0 (ff MOS, slow passives, 85 C, |A| = 2) to 30 (ss MOS, fast passives, -40 C, where |A| = 2
 and 3 power up oscillating). The table below gives each row's figures, and signoff/pending lists every row that
 is not met.
 
@@ -110,9 +111,12 @@ stands, from 00:10 to 02:35 UTC on 2026-12-25, while other jobs shared the machi
 bench gives the three corners' Q, f0 and law of run H to within 0.01 at every setting. The runs at
 tt, 85 C, at ss, 85 C, 3.6 V (|A| = 0 to 2), at tt, -40 C, 3.6 V, |A| = 3, with ss MOS and fast
 passives at |A| = 3 and with ff MOS and slow passives were stopped unfinished at 02:35 UTC, their
-operating point search past 20 minutes under that load;
-those rows quote the design review of the second cut (finding H12) or the tuning bench, as
-signoff/pending says. Three recorded repair attempts (doc/failures.md) did not bring Q into 3.5
+operating point search past 20 minutes under that load. Those rows' figures come from the whole CI
+run of commit 10ceda6 on a clean clone with an empty HOME (2026-12-25, 02:34 to 04:01 UTC, 86
+minutes 47 seconds), which ran every crossing row, ended SIGNOFF OPEN on signoff/polagil.toml and
+signoff/polagil_crossings.toml and SIGNOFF PASS on signoff/polagil_core.toml, with 106 tests
+passed. The law at tt, 85 C, 3.0 V, |A| = 3 has no row and no figure of the project's own yet.
+Three recorded repair attempts (doc/failures.md) did not bring Q into 3.5
 to 7 at the crossings, and none is in the design.
 
 The drawn core (doc/layout.md) measures 193,190 um2 and the drawn bias cell 206,190 um2. Both pass
