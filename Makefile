@@ -131,14 +131,14 @@ CROSSINGS := tt:27:3.3:1.2 slow_cold:-40:3.0:1.08 fast_hot:85:3.6:1.2 \
 	slow_cold:85:3.0:1.08 slow_cold:85:3.6:1.2
 PASSIVES_CROSSINGS := ss_bcs:-40:3.0:1.08 ff_wcs:85:3.6:1.2
 CROSSING_JOBS ?= 2
-CROSSING_RUN = set -- $$(echo {} | tr : " "); signoff sim $$0 powerup -j 4 --corner $$1 --at acode=0,1,2,3 \
+CROSSING_RUN = set -- $$(echo $$1 | tr : " "); signoff sim $$0 powerup -j 4 --corner $$1 --at acode=0,1,2,3 \
 	--at law=1 --at temp=$$2 --at vdd=$$3 --at vdd_dig=$$4 --out build/runs/crossings/$$1_$$2_$$3 \
 	> build/runs/crossings/$$1_$$2_$$3.log 2>&1
 crossings: netlists layout $(STEP_BOUND)
 	rm -rf build/runs/crossings
 	mkdir -p build/runs/crossings
 	-{ printf '$(CONFIG) %s\n' $(CROSSINGS); printf 'signoff/polagil_crossings.toml %s\n' $(PASSIVES_CROSSINGS); } \
-		| xargs -P $(CROSSING_JOBS) -L 1 sh -c '$(subst {},$$1,$(CROSSING_RUN))'
+		| xargs -P $(CROSSING_JOBS) -L 1 sh -c '$(CROSSING_RUN)'
 	tclsh scripts/runs.tcl crossings
 
 # drawn core: kit PCells, the Magic script, and the core's schematic as one deck for LVS, less the

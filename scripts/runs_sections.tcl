@@ -226,16 +226,18 @@ set runs::cornerConditions {
 }
 
 proc runs::section_crossings {folder} {
+    set rank {tt 0 ss 1 ff 2 typical 0 wcs 1 bcs 2}
     set keyed {}
     foreach run [collect $folder powerup] {
         lassign [dict get $::runs::cornerConditions [dict get $run corner]] process passives temp vdd
         if {[dict exists $run at temp]} {set temp [dict get $run at temp]}
         if {[dict exists $run at vdd]} {set vdd [dict get $run at vdd]}
         dict set run conditions [list $process $passives [format %g $temp] [format %.1f $vdd]]
-        lappend keyed [list [list $process $passives $temp $vdd [at $run acode]] $run]
+        set key [list [dict get $rank $process] [dict get $rank $passives] $temp $vdd [at $run acode]]
+        lappend keyed [list $key $run]
     }
     set rows {}
-    foreach item [lsort -index 0 -command runs::compareConditions $keyed] {
+    foreach item [lsort -command runs::compare $keyed] {
         set run [lindex $item 1]
         lassign [dict get $run conditions] process passives temp vdd
         lappend rows [list $process $passives $temp $vdd [at $run acode] [figure $run b_swing_mv %.3g] \
@@ -256,17 +258,4 @@ setting 0 from 160 to 240 MHz and a law error of at most 6%, and the bench's own
 swing is 1 mV.
 
 [table {MOS {passives} {temp (C)} {VDD (V)} {\|A\|} {B swing (mV)} {f0 (MHz)} Q {law error (%)}} $rows][misses $runs q]"
-}
-
-proc runs::compareConditions {a b} {
-    set rank {tt 0 ss 1 ff 2 typical 0 wcs 1 bcs 2}
-    foreach x $a y $b index {0 1 2 3 4} {
-        if {$index < 2} {
-            set x [dict get $rank $x]
-            set y [dict get $rank $y]
-        }
-        if {$x < $y} {return -1}
-        if {$x > $y} {return 1}
-    }
-    return 0
 }
