@@ -17,14 +17,18 @@ Polagil power-up tuning: centre frequency, Q and law from the state that a power
 * the enables' drive level, printed with the figures
 .csparam enable_level={vdd_dig}
 
-* Operating-point guesses on the core's nodes and rails from the power-up's last point, used when
-* the plain operating point is another DC solution than the state reached
+* Operating-point guesses on the core's nodes and rails from the power-up's last point
 .param guess=0 ns_b=0 ns_l=0 ns_vcm1=0 ns_vcmh=0
 .if (guess == 1)
 .nodeset v(xdut.b)={ns_b} v(xdut.l)={ns_l} v(xdut.vcm1)={ns_vcm1} v(xdut.vcmh)={ns_vcmh}
 .endif
 
-vsrc src 0 dc 0 ac 1
+* AC source, and the pulse of the fallback below: 10 mV for 0.1 ns with 0.2 ns edges, each on
+* the 10 ps grid, at pulse_at (never, unless the fallback sets it)
+.param pulse_at=1
+.param pulse_span=200n
+.csparam pulse_span={pulse_span}
+vsrc src 0 dc 0 ac 1 pulse(0 10m {pulse_at} 0.2n 0.2n 0.1n 1)
 
 * step bound for the settled window (benches/step_bound.va)
 nbound 0 step_bound
@@ -38,9 +42,6 @@ pre_osdi $ROOT/build/osdi/polagil_step_bound.osdi
 .endc
 
 .control
-* The fixture's operating-point fallback, a 10 us ramp at a 10 ns step, stops on a step too small
-* at tt, 85 C, 3.0 V, where a 4 us ramp at 2 ns finds the point.
-optran 1 1 1 2n 4u 4u
 set setting = "$&setting"
 let enable_level_v = enable_level
 print enable_level_v
@@ -107,10 +108,32 @@ foreach pass $passes
   set guess_vcm1 = "$&final_vcm1"
   set guess_vcmh = "$&final_vcmh"
 
+  * how far the state still moves over the window, the largest of the four nodes, in mV
+  let state_drift = 0
+  foreach node b l vcm1 vcmh
+    let moved = abs(v(xdut.$node)[last] - v(xdut.$node)[0])
+    let state_drift = state_drift + (moved - state_drift)*(moved gt state_drift)
+  end
+  let state_drift = 1000*state_drift
+  set drift_now = "$&state_drift"
+
   * The AC runs from the operating point when that is the state reached: within 10 mV of the
-  * last point on each node. Where it is not, the power-up's last point guesses the operating
-  * point once more. An oscillating B has no state to compare, and takes the plain one.
-  foreach try 0 1
+  * last point on each node. The power-up's last point guesses it first (nodesets), since at
+  * 85 C the plain operating point fails in Newton at setting 0; the plain one follows where the
+  * guessed one is another state. An oscillating B has no state to compare, and takes the plain
+  * operating point.
+  * ngspice's transient operating point, a 4 us ramp at 2 ns, took minutes per try at tt, 85 C,
+  * and ended with VCM1 at 0 V at setting 0 (3.0 V) and setting 3 (3.6 V), where the state check
+  * rejects it: a settled state takes a short one, which ends in seconds, and the pulse response
+  * below where no operating point equals the state. An oscillating B keeps the long one, whose
+  * operating point is the AC's.
+  set tries = ( 1 0 )
+  optran 1 1 1 1n 20n 20n
+  if $swing_now ge 10
+    set tries = ( 0 )
+    optran 1 1 1 2n 4u 4u
+  end
+  foreach try $tries
     if $try eq 1
       alterparam ns_b = $guess_b
       alterparam ns_l = $guess_l
@@ -120,6 +143,8 @@ foreach pass $passes
     alterparam guess = $try
     reset
     op
+    * a failed op leaves the transient plot current, whose vectors are no operating point
+    let op_points = length(v(xdut.b))
     let error_b = abs(v(xdut.b) - $guess_b)
     let error_l = abs(v(xdut.l) - $guess_l)
     let error_vcm1 = abs(v(xdut.vcm1) - $guess_vcm1)
@@ -129,20 +154,61 @@ foreach pass $passes
       let state_error = state_error + (error_$node - state_error)*(error_$node gt state_error)
     end
     let state_error = 1000*state_error
+    if op_points ne 1
+      let state_error = 1e6
+    end
     set state_error_now = "$&state_error"
-    echo "state at setting $pass_setting: B swing $swing_now mV, L $guess_l V, VCMH $guess_vcmh V, VCM1 $guess_vcm1 V, operating point $state_error_now mV from that state (guesses $try)"
+    echo "state at setting $pass_setting: B swing $swing_now mV, L $guess_l V, VCMH $guess_vcmh V, VCM1 $guess_vcm1 V, drift $drift_now mV, operating point $state_error_now mV from that state (guesses $try)"
     let done = ($swing_now ge 10) or (state_error le 10)
     if done
       break
     end
   end
   set state_error$pass = "$state_error_now"
-  if done eq 0
-    echo "powerup: no operating point at the state reached"
-    quit 1
-  end
 
-  ac dec 400 50meg 3g
+  if done eq 0
+    if $drift_now gt 10
+      echo "powerup: no operating point at the state reached, and the state moves $drift_now mV over the window"
+      quit 1
+    end
+  end
+  if done
+    ac dec 400 50meg 3g
+  else
+    * No operating point equals a state that holds within 10 mV over the window (tt, 85 C,
+    * |A| = 3): S21 from the response to the pulse at the end of the same power-up, over
+    * pulse_span at a 10 ps step, as the ratio of the two spectra at 1/pulse_span steps. Gear
+    * at 50 ps puts a tank at 850 MHz 2.3% low; at 10 ps within 0.1% (run by hand).
+    * spec's transform runs with exp(+j w t), so both are conjugated to the AC sign convention,
+    * which the sign of Q needs. spec takes no step under 1/span, and gives zeros at a step that
+    * is not a multiple of it (ngspice 45), hence 1.0001/pulse_span.
+    echo "state at setting $pass_setting: no operating point at the state reached; S21 from a 10 mV pulse at the state"
+    alterparam guess = 0
+    alterparam pulse_at = $&settle_to
+    reset
+    altermod @step_bound[fine_from] = settle_to
+    altermod @step_bound[fine_step] = 10p
+    let pulse_end = settle_to + pulse_span
+    set pulse_end_s = "$&pulse_end"
+    tran 10p $pulse_end_s $&settle_to 0.5n uic
+    let count = 0
+    let count = length(time)
+    if count lt 100
+      echo "powerup: no pulse response in the transient"
+      quit 1
+    end
+    if time[count - 1] lt $pulse_end_s - 0.1n
+      echo "powerup: the pulse response stopped short of its span"
+      quit 1
+    end
+    linearize v(rfout) v(src)
+    set specwindow = rectangular
+    let spec_step = 1.0001/pulse_span
+    spec 50meg 3g $&spec_step v(rfout) v(src)
+    let rfout = real(v(rfout)) - j(imag(v(rfout)))
+    let src = real(v(src)) - j(imag(v(src)))
+    alterparam pulse_at = 1
+  end
   source $ROOT/benches/peak.ngs
   set centre$pass = "$peak_f0"
   set selectivity$pass = "$peak_q"

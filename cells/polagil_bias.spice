@@ -13,9 +13,12 @@ XMIN IB_IN PM VDD VDD sg13_hv_pmos w=20u l=2u ng=2 m=1 as=5.1p ad=5.1p ps=26.7u 
 XMOUT IB_OUT PM VDD VDD sg13_hv_pmos w=20u l=2u ng=2 m=1 as=5.1p ad=5.1p ps=26.7u pd=26.7u
 XMI1 IB_I1 PM VDD VDD sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 XMS0 IB_S0 PM VDD VDD sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XMS1 IB_S1 PM VDD VDD sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XMS2 IB_S2 PM VDD VDD sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XMS3 IB_S3 PM VDD VDD sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+* Feedback slices' references at 0.92 of slice 0's (23 uA): the lead of RB in series with C_B
+* lifts f0(3) about 6% over 4 f0(0) at tt, and 85 C at 3.0 V adds 2%; 8% less current in the
+* 15 feedback units centres the tuning law (2.0% at tt, |A| = 3, extracted core).
+XMS1 IB_S1 PM VDD VDD sg13_hv_pmos w=9.2u l=2u ng=1 m=1 as=3.13p ad=3.13p ps=19.1u pd=19.1u
+XMS2 IB_S2 PM VDD VDD sg13_hv_pmos w=9.2u l=2u ng=1 m=1 as=3.13p ad=3.13p ps=19.1u pd=19.1u
+XMS3 IB_S3 PM VDD VDD sg13_hv_pmos w=9.2u l=2u ng=1 m=1 as=3.13p ad=3.13p ps=19.1u pd=19.1u
 
 * I_Q master, 10 uA in
 XMNQ IQ IQ VSS VSS sg13_hv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -56,7 +59,7 @@ XMPDH VGL VGL RH RH sg13_hv_pmos w=80u l=0.45u ng=8 m=1 as=15.3p ad=15.3p ps=93.
 XRRH VGL VSS VSS rppd w=0.5u l=27u m=1 b=0
 
 * VCMH driver
-* Every unit's X returns its 50 uA into VCMH (0.85 mA at |A| = 3), so a wide PMOS follower
+* Every unit's X returns its 46 or 50 uA into VCMH (16 units at |A| = 3), so a wide PMOS follower
 * with a 50 uA pull-up holds it.
 XMKH VSS VGL VCMH VCMH sg13_hv_pmos w=640u l=0.45u ng=64 m=1 as=112p ad=112p ps=681u pd=681u
 XMUH VCMH PM VDD VDD sg13_hv_pmos w=20u l=2u ng=2 m=1 as=5.1p ad=5.1p ps=26.7u pd=26.7u

@@ -9,7 +9,7 @@ XMP2 E2 PB VDD VDD sg13_hv_pmos w=32u l=1u ng=4 m=1 as=6.8p ad=6.8p ps=41.7u pd=
 
 * output npn
 * X sits on a rail, so Z carries the npn's whole signal current with no mirror in the path.
-* The loop's DC sets it to the 50 uA that the unit's B source gives.
+* The loop's DC sets it to the current that the unit's B source gives (46 or 50 uA).
 XQ3 Z E2 X VSS npn13G2 Nx=1 selft=0
 
 * wire loads

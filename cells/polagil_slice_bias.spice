@@ -2,7 +2,8 @@
 .subckt polagil_slice_bias NB EN PB VDD VSS
 
 * reference diode
-* The bias cell pushes 25 uA into NB; every sink of the slice mirrors this diode.
+* The bias cell pushes 25 uA into NB (23 uA for feedback slices 1 to 3); every sink of the slice
+* mirrors this diode.
 XMD NB NB VSS VSS sg13_hv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * PMOS line

@@ -210,6 +210,12 @@ Findings on the second cut
      - blocking
      - None yet; three lead and lag attempts failed.
      - make crossings; crossing rows; doc/failures.md.
+   * - Law85
+     - Law at tt, 85 C, |A| = 3 from a power-up: 6.70% at 3.0 V, 6.08% at 3.6 V.
+     - blocking
+     - Feedback references at 0.92: 3.59% and 2.43%. S21 from a pulse where no operating
+       point holds.
+     - Rows crossing_tt_85_3v0_law, crossing_tt_85_3v6_law.
    * - Doc1
      - README claimed a channel and stability everywhere, with no level.
      - misleading

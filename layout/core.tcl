@@ -667,8 +667,10 @@ proc draw_polagil_bias {} {
     add mos min sg13_hv_pmos 10 2 2 IB_IN PM VDD VDD
     add mos mout sg13_hv_pmos 10 2 2 IB_OUT PM VDD VDD
     add mos mi1 sg13_hv_pmos 10 2 1 IB_I1 PM VDD VDD
-    for {set k 0} {$k < 4} {incr k} {
-        add mos ms$k sg13_hv_pmos 10 2 1 IB_S$k PM VDD VDD
+    # the feedback slices' references at 0.92 of slice 0's (cells/polagil_bias.spice)
+    add mos ms0 sg13_hv_pmos 10 2 1 IB_S0 PM VDD VDD
+    for {set k 1} {$k < 4} {incr k} {
+        add mos ms$k sg13_hv_pmos 9.2 2 1 IB_S$k PM VDD VDD
     }
     add mos mr1 sg13_hv_pmos 10 2 1 R1 PM VDD VDD
     add mos mrh sg13_hv_pmos 10 2 1 RH PM VDD VDD

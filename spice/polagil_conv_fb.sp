@@ -3,7 +3,8 @@
 
 * slice 1, 3 units, on for |A| >= 1
 XSB1 IB1 EN0 PB1 VDD VSS polagil_slice_bias
-* Each unit brings its own 50 uA B source from its slice PB line, so its DC into B nulls.
+* Each unit brings its own B source (46 uA, twice its slice's reference) from its slice PB line,
+* so its DC into B nulls.
 XU1_1 Y X Z1 PB1 VDD VSS polagil_conv_int
 XMB1_1 Z1 PB1 VDD VDD sg13_hv_pmos w=16u l=1u ng=2 m=1 as=4.08p ad=4.08p ps=25u pd=25u
 XU1_2 Y X ZW PB1 VDD VSS polagil_conv_int

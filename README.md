@@ -18,8 +18,10 @@ slow_cold and fast_hot. At the crossings of the supply, temperature and passives
 its window. Cold, with typical or fast transistors, Q at |A| = 2 and 3 rises over 7, up to 45 at
 ff, -40 C, 3.0 V, and the filter powers up oscillating at |A| = 3 (and at |A| = 2 at ff, 3.0 V).
 Hot, with typical or slow transistors, Q at |A| = 1 and 2 falls under 3.5, down to 2.4 at ss,
-85 C, 3.6 V, and at ss, 85 C, |A| = 3 it powers up with L on its clamp and passes no band. At ff,
-85 C, 3.0 V, Q at |A| = 3 is 7.63. f0 at |A| = 0
+85 C, 3.6 V, and to 3.35 at |A| = 3 at tt, 85 C, 3.6 V, and at ss, 85 C, |A| = 3 it powers up
+with L on its clamp and passes no band. At ff, 85 C, 3.0 V, Q at |A| = 3 is 7.55. The tuning law
+holds at tt, 85 C, |A| = 3 with either supply (3.59% at 3.0 V, 2.43% at 3.6 V), since the
+feedback units run at 0.92 of INT2's current. f0 at |A| = 0
 is 248.5 MHz at ff, -40 C, 3.6 V, over its 240 MHz. With the passives against the transistors, Q
 runs from 2.0 (ff MOS, slow passives, 85 C, |A| = 2) to 30 (ss MOS, fast passives, -40 C, where |A| = 2
 and 3 power up oscillating). The table below gives each row's figures, and signoff/pending lists every row that
@@ -105,9 +107,9 @@ not built yet and have no figure. Everything that is not met stands in signoff/p
 
 The rows at the crossings of the ranges are the project's own, in signoff/polagil.toml and, for
 the passives against the transistors, signoff/polagil_crossings.toml. Each holds the settings where
-the filter failed there, and every one is unmet (signoff/pending gives each figure). Their figures
-come from `make crossings` (doc/runs.md) on the extracted core of commit 35fe725, the circuit as it
-stands, from 00:10 to 02:35 UTC on 2026-12-25, while other jobs shared the machine. The power-up
+the filter failed there. The law rows at tt, 85 C, |A| = 3 and at ss, 85 C, 3.0 V, |A| = 2 are
+met; every other one is unmet (signoff/pending gives each figure). Their figures come from `make
+crossings` (doc/runs.md) on the extracted core of commit 35fe725, before the trim below, from 00:10 to 02:35 UTC on 2026-12-25, while other jobs shared the machine. The power-up
 bench gives the three corners' Q, f0 and law of run H to within 0.01 at every setting. The runs at
 tt, 85 C, at ss, 85 C, 3.6 V (|A| = 0 to 2), at tt, -40 C, 3.6 V, |A| = 3, with ss MOS and fast
 passives at |A| = 3 and with ff MOS and slow passives were stopped unfinished at 02:35 UTC, their
@@ -115,8 +117,15 @@ operating point search past 20 minutes under that load. Those rows' figures come
 run of commit 10ceda6 on a clean clone with an empty HOME (2026-12-25, 02:34 to 04:01 UTC, 86
 minutes 47 seconds), which ran every crossing row, ended SIGNOFF OPEN on signoff/polagil.toml and
 signoff/polagil_crossings.toml and SIGNOFF PASS on signoff/polagil_core.toml, with 106 tests
-passed. The law at tt, 85 C, 3.0 V, |A| = 3 has no row and no figure of the project's own yet.
-Three recorded repair attempts (doc/failures.md) did not bring Q into 3.5
+passed. The feedback slices' references at 0.92 of INT2's came after those runs; they change
+the figures at |A| = 1 to 3. Since then the law at tt, 85 C, |A| = 3 is 3.59% with a 3.0 V supply
+and 2.43% with 3.6 V, against 6.70 and 6.08% before (rows crossing_tt_85_3v0_law and
+crossing_tt_85_3v6_law, `signoff sim signoff/polagil.toml powerup --corner tt --at acode=3 --at
+law=1 --at temp=85 --at vdd=V --at vdd_dig=D`, 2026-12-25 08:35 to 08:54 UTC), the law at ss,
+85 C, 3.0 V, |A| = 2 is 2.67% against 6.35%, and Q at ff, 85 C, 3.0 V, |A| = 3 is 7.55 against
+7.63 (doc/failures.md). At tt, 85 C no operating point equals the state that the power-up reaches,
+so the power-up bench reads S21 there from the response to a 10 mV pulse at that state. Three
+recorded repair attempts (doc/failures.md) did not bring Q into 3.5
 to 7 at the crossings, and none is in the design.
 
 The drawn core (doc/layout.md) measures 193,190 um2 and the drawn bias cell 206,190 um2. Both pass

@@ -495,3 +495,50 @@ come down severalfold at its source, in the npn and the nodes of INT1 and the un
 the followers' current, and the large-signal state of core_second_state must go, before any lead
 can hold Q in 3.5 to 7 at every crossing. The rows at the crossings stay pending with their
 figures.
+
+## Tuning law at tt, 85 C, |A| = 3 (mended)
+
+From a power-up at tt, 85 C, |A| = 3, f0 stood 6.70% over 4 f0(0) with a 3.0 V supply and
+6.08% with 3.6 V, against 6% (rows crossing_tt_85_3v0_law and crossing_tt_85_3v6_law, powerup
+bench, extracted core, the circuit of commit 634dcf8 with the present bench, 2026-12-25 08:46 to
+08:54 UTC). Q at |A| = 3 was 3.60 and 3.30. Before the bench took the pulse response
+below, these runs gave no figure: the operating point after each power-up failed in Newton, and
+ngspice's transient fallback ran past the bench's 30 minutes (06:53 to 07:23 UTC).
+
+Cause. The lead of RB in series with C_B lifts f0 at |A| = 3 over four times f0(0) by 5.75% at tt,
+27 C (run H), and heat adds about 2% at 3.0 V, as rsil rises from 44.0 to 52.0 ohm while the loop's
+lag shrinks. The fifteen feedback units ran at the same 50 uA as INT2, so the law had no margin at
+tt for heat, nor for mismatch.
+
+Fix: the feedback slices' references (IB_S1 to IB_S3) at 0.92 of slice 0's, 9.2 um for 10 um in
+the bias cell's PTAT mirror, in its schematic and its drawing; the core is unchanged. The choice,
+from the tuning bench on the extracted core at tt (`signoff sim signoff/polagil.toml tuning
+--corner tt --at acode=N`, copies of the project with that width alone changed, not committed,
+2026-12-25 07:00 to 07:22 UTC), law error at |A| = 1, 2 and 3, then Q:
+
+| change | law error (%) | Q |
+|---|---|---|
+| none (run H) | 0.93, 3.58, 5.75 | 3.83, 3.97, 5.62 |
+| INT2's reference at 1.06 (10.6 um) | not run, 1.34, 3.34 | not run, 3.97, 5.61 |
+| feedback references at 0.94 | 1.16, 1.01, 2.84 | 3.83, 3.98, 5.45 |
+| feedback references at 0.92 | 1.91, 0.11, 2.02 | 3.83, 3.98, 5.60 |
+
+INT2's reference moves f0(0) as well: f0(3) 0.16% up with the law 2.4% lower puts f0(0) about 2.5%
+up, which would take fast_hot's 229.4 MHz to about 235 MHz, 2% under the limit, so the feedback
+side was trimmed instead. At 0.94, slow_cold gave 0.67 and 3.03% at |A| = 1 and 3 with Q 4.04
+and 6.22. With 0.92 the power-up at tt, 85 C, |A| = 3 gives 3.59% at 3.0 V (Q 4.46) and 2.43% at
+3.6 V (Q 3.35, under 3.5 as before the trim, now in the row crossing_tt_85_3v6_q); the law at ss,
+85 C, 3.0 V, |A| = 2 falls from 6.35 to 2.67%, and Q at ff, 85 C, 3.0 V, |A| = 3 from 7.63 to
+7.55 (powerup bench, extracted core, 2026-12-25 07:22 to 08:46 UTC). The core's own configuration
+passes with it (core_tuning_law 2.26%, DRC and LVS of the bias cell, 07:24 UTC).
+
+The bench. At tt, 85 C the operating point after a power-up fails in Newton at setting 0, with
+or without the power-up's last point as nodesets, and at setting 3 with nodesets; the plain one
+reached the state only at setting 3 with 3.0 V. ngspice's transient fallback (4 us at 2 ns) took
+minutes per try and ended with VCM1 at 0 V, a whole VCM1 from the state. The powerup bench now
+tries the nodesets first and the plain operating point second, with a short transient fallback
+for a settled state (an oscillating one keeps the long one), and where neither equals a state that
+holds within 10 mV over the window, takes S21 from the response to a 10 mV pulse from the source at
+that state, over 200 ns at a 10 ps step. Both methods ran at tt, 85 C, 3.0 V, |A| = 3 with the trim: f0 804.5 and 804.1 MHz, Q 4.45
+and 4.46, law error 3.70 and 3.59%. A 50 ps Gear step read f0 2.0% low there, and a tank at
+850 MHz 2.3% low (by hand); the known-answer case runs a tank at 900 MHz.

@@ -99,7 +99,7 @@ is the LVS reference as it stands. From the bottom up:
 | bottom MIM row | VCM1's three hold capacitors and the PTAT mirror filter (20 um) |
 | resistor row | the VCM1 string's rppd and npn13G2, the VCMH string's rppd, the VREF_IN divider and a substrate tap |
 | NMOS row | the PTAT and I_Q input mirrors |
-| PTAT mirror row | the PM diode and every PMOS on PM (bias outputs, string sources, follower pull-ups) |
+| PTAT mirror row | the PM diode and every PMOS on PM (bias outputs, the three feedback slices' at 9.2 um for 0.92 of the rest, string sources, follower pull-ups) |
 | I_Q mirror row | the QM diode, the four Q slice references and the two string diodes (G1, VGL) |
 | follower row | the VCM1 and VCMH followers, 32 and 64 fingers |
 | top MIM row | VCMH's three hold capacitors and the I_Q mirror filter (20 um) |
@@ -121,4 +121,6 @@ Magic's "c" extraction) for polagil_bias, and the same three checks for polagil_
 bench runs on both extractions in signoff/polagil_core.toml. The bias cell's one npn13G2 runs
 there with Magic's netlist as it is, with self-heating on, and its operating point converged at
 every corner and setting. signoff/polagil.toml lists the bias cell with its schematic only, beside
-conv_in and conv_out, which are not drawn.
+conv_in and conv_out, which are not drawn. With the feedback slices' references at 9.2 um, the
+whole `signoff run signoff/polagil_core.toml` (2026-12-25 07:24 UTC) passes DRC and LVS on both
+cells, the planted layout fault and core_tuning_law (2.26%), with the same areas.
