@@ -180,17 +180,22 @@ foreach pass $passes
     * pulse_span at a 10 ps step, as the ratio of the two spectra at 1/pulse_span steps. Gear
     * at 50 ps puts a tank at 850 MHz 2.3% low; at 10 ps within 0.1% (run by hand).
     * spec's transform runs with exp(+j w t), so both are conjugated to the AC sign convention,
-    * which the sign of Q needs. spec takes no step under 1/span, and gives zeros at a step that
-    * is not a multiple of it (ngspice 45), hence 1.0001/pulse_span.
+    * which the sign of Q needs. spec takes no step under 1/span, and strays from the transform
+    * at a step that is not a multiple of it (ngspice 45: a tank's gain read 8 times too high at
+    * 1.002/span), hence 1.00001/span of the linearized response.
     echo "state at setting $pass_setting: no operating point at the state reached; S21 from a 10 mV pulse at the state"
     alterparam guess = 0
     alterparam pulse_at = $&settle_to
     reset
     altermod @step_bound[fine_from] = settle_to
     altermod @step_bound[fine_step] = 10p
+    * The transient runs 5 ps past the span: ending on the 10 ps grid, its last step came out
+    * 1e-21 s short and ngspice stopped on a step too small (tt, 85 C, 3.6 V, setting 3).
     let pulse_end = settle_to + pulse_span
+    let pulse_stop = pulse_end + 5p
     set pulse_end_s = "$&pulse_end"
-    tran 10p $pulse_end_s $&settle_to 0.5n uic
+    set pulse_stop_s = "$&pulse_stop"
+    tran 10p $pulse_stop_s $&settle_to 0.5n uic
     let count = 0
     let count = length(time)
     if count lt 100
@@ -203,7 +208,9 @@ foreach pass $passes
     end
     linearize v(rfout) v(src)
     set specwindow = rectangular
-    let spec_step = 1.0001/pulse_span
+    let lin_count = length(time)
+    let lin_span = time[lin_count - 1] - time[0]
+    let spec_step = 1.00001/lin_span
     spec 50meg 3g $&spec_step v(rfout) v(src)
     let rfout = real(v(rfout)) - j(imag(v(rfout)))
     let src = real(v(src)) - j(imag(v(src)))
