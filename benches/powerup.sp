@@ -23,8 +23,8 @@ Polagil power-up tuning: centre frequency, Q and law from the state that a power
 .nodeset v(xdut.b)={ns_b} v(xdut.l)={ns_l} v(xdut.vcm1)={ns_vcm1} v(xdut.vcmh)={ns_vcmh}
 .endif
 
-* AC source, and the pulse of the fallback below: 10 mV for 0.1 ns with 0.2 ns edges, each on
-* the 10 ps grid, at pulse_at (never, unless the fallback sets it)
+* AC source, and the pulse of the fallback below: 10 mV for 0.1 ns with 0.2 ns edges, at
+* pulse_at (never, unless the fallback sets it)
 .param pulse_at=1
 .param pulse_span=200n
 .csparam pulse_span={pulse_span}
@@ -177,7 +177,7 @@ foreach pass $passes
   else
     * No operating point equals a state that holds within 10 mV over the window (tt, 85 C,
     * |A| = 3): S21 from the response to the pulse at the end of the same power-up, over
-    * pulse_span at a 10 ps step, as the ratio of the two spectra at 1/pulse_span steps. Gear
+    * pulse_span at a 7 ps step, as the ratio of the two spectra at 1/pulse_span steps. Gear
     * at 50 ps puts a tank at 850 MHz 2.3% low; at 10 ps within 0.1% (run by hand).
     * spec's transform runs with exp(+j w t), so both are conjugated to the AC sign convention,
     * which the sign of Q needs. spec takes no step under 1/span, and strays from the transform
@@ -188,14 +188,12 @@ foreach pass $passes
     alterparam pulse_at = $&settle_to
     reset
     altermod @step_bound[fine_from] = settle_to
-    altermod @step_bound[fine_step] = 10p
-    * The transient runs 5 ps past the span: ending on the 10 ps grid, its last step came out
-    * 1e-21 s short and ngspice stopped on a step too small (tt, 85 C, 3.6 V, setting 3).
+    * The step is 7 ps, off the span's grid: at 10 ps the last step came out 6e-22 s short and
+    * ngspice stopped on a step too small (tt, 85 C, 3.6 V, setting 3).
     let pulse_end = settle_to + pulse_span
-    let pulse_stop = pulse_end + 5p
     set pulse_end_s = "$&pulse_end"
-    set pulse_stop_s = "$&pulse_stop"
-    tran 10p $pulse_stop_s $&settle_to 0.5n uic
+    altermod @step_bound[fine_step] = 7p
+    tran 10p $pulse_end_s $&settle_to 0.5n uic
     let count = 0
     let count = length(time)
     if count lt 100
