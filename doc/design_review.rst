@@ -211,9 +211,9 @@ Findings on the second cut
      - None yet; three lead and lag attempts failed.
      - make crossings; crossing rows; doc/failures.md.
    * - Law85
-     - Law at tt, 85 C, |A| = 3 from a power-up: 6.70% at 3.0 V, 6.08% at 3.6 V.
+     - Law at tt, 85 C, |A| = 3 from a power-up: 7.50% at 3.0 V, 6.97% at 3.6 V.
      - blocking
-     - Feedback references at 0.92: 3.59% and 2.43%. S21 from a pulse where no operating
+     - Feedback references at 0.92: 3.62% and 3.27%. S21 from a pulse where no operating
        point holds.
      - Rows crossing_tt_85_3v0_law, crossing_tt_85_3v6_law.
    * - Doc1

@@ -15,17 +15,16 @@ and fast_hot, and its tuning law, base frequency, Q, step response, input match 
 every corner they name. At |A| = 3 it also has a second, oscillating state. At slow_cold |A| = 3
 it powers up oscillating, and a change from |A| = 0 to 3 in operation leaves it oscillating at tt,
 slow_cold and fast_hot. At the crossings of the supply, temperature and passives ranges it leaves
-its window. Cold, with typical or fast transistors, Q at |A| = 2 and 3 rises over 7, up to 45 at
-ff, -40 C, 3.0 V, and the filter powers up oscillating at |A| = 3 (and at |A| = 2 at ff, 3.0 V).
-Hot, with typical or slow transistors, Q at |A| = 1 and 2 falls under 3.5, down to 2.4 at ss,
-85 C, 3.6 V, and to 3.35 at |A| = 3 at tt, 85 C, 3.6 V, and at ss, 85 C, |A| = 3 it powers up
-with L on its clamp and passes no band. At ff, 85 C, 3.0 V, Q at |A| = 3 is 7.55. The tuning law
-holds at tt, 85 C, |A| = 3 with either supply (3.59% at 3.0 V, 2.43% at 3.6 V), since the
-feedback units run at 0.92 of INT2's current. f0 at |A| = 0
-is 248.5 MHz at ff, -40 C, 3.6 V, over its 240 MHz. With the passives against the transistors, Q
-runs from 2.0 (ff MOS, slow passives, 85 C, |A| = 2) to 30 (ss MOS, fast passives, -40 C, where |A| = 2
-and 3 power up oscillating). The table below gives each row's figures, and signoff/pending lists every row that
-is not met.
+its window. Cold, with typical or fast transistors, Q at |A| = 2 and 3 rises over 7, up to 43 at
+ff, -40 C, 3.0 V, and the filter powers up oscillating at |A| = 3. Hot, with typical or slow
+transistors, Q at |A| = 1 and 2 falls under 3.5, down to 2.4 at ss, 85 C, 3.6 V, and at ss, 85 C,
+|A| = 3 it powers up with L on its clamp and passes no band. At ff, 85 C, 3.0 V, Q at |A| = 3 is
+7.55. f0 at |A| = 0 is 248.5 MHz at ff, -40 C, 3.6 V, over its 240 MHz. The tuning law holds at
+tt, 85 C, |A| = 3 with either supply (3.62% at 3.0 V, 3.27% at 3.6 V), since the feedback units
+run at 0.92 of INT2's current; with ff MOS and slow passives at 85 C, 3.6 V it misses by 8.49%.
+With the passives against the transistors, Q runs from 2.0 (ff MOS, slow passives, 85 C, |A| = 2)
+to 27.6 (ss MOS, fast passives, -40 C, where |A| = 2 and 3 power up oscillating). The table below gives each row's figures, and
+signoff/pending lists every row that is not met.
 
 ## Block diagram
 
@@ -62,30 +61,32 @@ gain steps as (1 + |A|)^2 exactly.
 
 ## Results
 
-The figures come from run H, the whole CI run (`bash .ci/run`) on a clean clone of commit b0b3669
-with an empty HOME, from 23:23 to 00:14 UTC on 2026-12-23/24. signoff/polagil.toml simulates the
-drawn core from its extraction (Magic's netlist with selft=0 on each npn13G2, doc/layout.md) in
-every bench, with the schematics of the bias cell, conv_in and conv_out. signoff/polagil_core.toml
-judges the extracted core with the extracted bias cell.
+The figures come from run J, the whole CI run (`bash .ci/run`) on a clean clone of commit 9bc1538
+with an empty HOME, from 10:07 to 11:19 UTC on 2026-12-25, with the feedback slices' references at
+0.92 of INT2's (doc/failures.md). Run H, on commit b0b3669 before that trim, gave the earlier
+figures, which are in the history of this file. signoff/polagil.toml simulates the drawn core from
+its extraction (Magic's netlist with selft=0 on each npn13G2, doc/layout.md) in every bench, with
+the schematics of the bias cell, conv_in and conv_out. signoff/polagil_core.toml judges the
+extracted core with the extracted bias cell.
 
 | row | limit | tt | slow_cold | fast_hot | met | netlist, run |
 |---|---|---|---|---|---|---|
-| channel_typical (dB), \|A\| = 0/1/2/3 | >= 15 | 22.4 / 27.0 / 28.0 / 34.7 | | | yes | extracted core, H |
-| channel (dB), \|A\| = 0/1/2/3 | >= 15 | as above | 20.8 / 28.5 / 32.1 / 34.1 | 23.6 / 27.4 / 29.5 / 36.5 | yes | extracted core, H |
-| tuning_law (%), \|A\| = 1/2/3 | <= 6 | 0.93 / 3.58 / 5.75 | 1.45 / 3.90 / 5.78 | 0.48 / 2.75 / 4.09 | yes | extracted core, H |
-| tuning_law_mismatch (%), 16 samples, \|A\| = 1 to 3 | <= 6 | 30 of 48 runs within 6%, 14 over (worst 12.0), 4 no value | | | no | extracted core, H |
-| f0_base (MHz) | 160 to 240 | 207.2 | 186.0 | 229.4 | yes | extracted core, H |
-| q_range, \|A\| = 0/1/2/3 | 3.5 to 7 | 4.85 / 3.83 / 3.97 / 5.62 | 4.87 / 4.05 / 4.34 / 6.21 | 5.18 / 4.09 / 4.41 / 6.80 | yes | extracted core, H |
-| step_decays, \|A\| = 0/1/2/3 | <= 0.1 | 0.0045 / 0.0033 / 0.0020 / 0.0004 | 0.0006 / 0.0003 / 0.0001 / 0.0001 | 0.0003 / 0.0001 / 0.0005 / 0.0006 | yes | extracted core, H |
-| startup (dB), \|A\| = 0/3 | >= 15 | 22.8 / 35.1 | 21.3 / none | 24.4 / 36.8 | no | extracted core, H |
-| hop (dB), \|A\| = 0 to 3 | >= 15 | none | none | none | no | extracted core, single runs |
-| startup_settings (dB), \|A\| = 0/1/2/3 | >= 15 | | 21.3 / 29.1 / 32.5 / none | | no | extracted core, single runs |
-| noise (nV/rtHz), \|A\| = 3 | <= 12 | 14.5 | 13.4 | 15.6 | no | extracted core, H |
-| s11 (dB), worst of the four settings | >= 10 | 29.4 | 31.8 | 26.8 | yes | extracted core, H |
-| power (mW), \|A\| = 3 | <= 32 | 24.5 | | | yes | extracted core, H |
-| vce_stress (V), worst of the four settings | <= 1.5 | 2.67 | 2.50 | 2.61 | no | extracted core, H |
-| lv_stress (V), worst of the four settings | <= 1.2 | 1.25 | 1.18 | 1.18 | no | extracted core, H |
-| core_tuning_law (%), \|A\| = 1/2/3 | <= 6 | 0.24 / 3.66 / 5.83 | 1.41 / 3.86 / 5.73 | 0.96 / 3.28 / 4.62 | yes | extracted core and bias cell, H |
+| channel_typical (dB), \|A\| = 0/1/2/3 | >= 15 | 22.3 / 26.9 / 28.3 / 34.5 | | | yes | extracted core, J |
+| channel (dB), \|A\| = 0/1/2/3 | >= 15 | as above | 20.8 / 28.4 / 31.6 / 33.9 | 23.8 / 27.5 / 27.2 / 36.1 | yes | extracted core, J |
+| tuning_law (%), \|A\| = 1/2/3 | <= 6 | 1.91 / 0.11 / 2.02 | 1.44 / 0.43 / 2.08 | 2.31 / 0.67 / 0.48 | yes | extracted core, J |
+| tuning_law_mismatch (%), 16 samples, \|A\| = 1 to 3 | <= 6 | 36 of 48 runs within 6%, 9 over (worst 9.48, sample 6, \|A\| = 2), 3 no value | | | no | extracted core, J |
+| f0_base (MHz) | 160 to 240 | 207.2 | 186.0 | 229.4 | yes | extracted core, J |
+| q_range, \|A\| = 0/1/2/3 | 3.5 to 7 | 4.85 / 3.83 / 3.99 / 5.60 | 4.87 / 4.04 / 4.34 / 6.21 | 5.18 / 4.09 / 4.42 / 6.75 | yes | extracted core, J |
+| step_decays, \|A\| = 0/1/2/3 | <= 0.1 | 0.0045 / 0.0002 / 0.0019 / 0.0003 | 0.0006 / 0.0003 / 0.0002 / 0.0001 | 0.0003 / 0.0001 / 0.0005 / 0.0006 | yes | extracted core, J |
+| startup (dB), \|A\| = 0/3 | >= 15 | 22.7 / 34.9 | 21.3 / none | 24.2 / 36.4 | no | extracted core, J |
+| hop (dB), \|A\| = 0 to 3 | >= 15 | none | none | none | no | extracted core, J |
+| startup_settings (dB), \|A\| = 0/1/2/3 | >= 15 | | 21.3 / 28.7 / 32.1 / none | | no | extracted core, J |
+| noise (nV/rtHz), \|A\| = 3 | <= 12 | 14.0 | 12.9 | 15.0 | no | extracted core, J |
+| s11 (dB), worst of the four settings | >= 10 | 29.4 | 31.8 | 26.8 | yes | extracted core, J |
+| power (mW), \|A\| = 3 | <= 32 | 23.8 | | | yes | extracted core, J |
+| vce_stress (V), worst of the four settings | <= 1.5 | 2.67 | 2.50 | 2.60 | no | extracted core, J |
+| lv_stress (V), worst of the four settings | <= 1.2 | 1.25 | 1.18 | 1.18 | no | extracted core, J |
+| core_tuning_law (%), \|A\| = 1/2/3 | <= 6 | 1.88 / 0.18 / 2.09 | 1.48 / 0.40 / 2.03 | 2.26 / 0.58 / 0.56 | yes | extracted core and bias cell, J |
 
 The tone at f0 and the blocker at 3 f0 are each -40 dBm available from the 50-ohm source. At -30 dBm
 each the channel row fails at ss, 3.6 V, -40 C, |A| = 0, where the tone comes out 8.67 dB under the
@@ -99,53 +100,45 @@ and corner on the extracted core too (`make kick-table`, doc/runs.md, before the
 rose by 10%). It is not stable in large signal. A 0.3 mA, 5 ns pulse into L from the operating
 point leaves it oscillating near 228 MHz at slow_cold |A| = 3 (B 0.55 V peak-to-peak), and also at
 tt |A| = 3 and 2, while fast_hot |A| = 3 decays (design decks of doc/failures.md). The same state
-stops the start-up runs at slow_cold |A| = 3 and the setting-change runs at every corner on their
-idle check, so those runs have no figure. Three repair attempts are recorded in doc/failures.md,
-and none is in the design. In mismatch 4 of the 48 runs gave no value (all at |A| = 3, cut off in
+stops the start-up runs at slow_cold |A| = 3 and the setting-change runs at tt and slow_cold on
+their idle check, so those runs have no figure; at fast_hot the setting-change run stops on a step
+too small 0.33 us into its power-up (run J). Three repair attempts are recorded in doc/failures.md,
+and none is in the design. In mismatch 3 of the 48 runs gave no value (all at |A| = 3, cut off in
 the transient operating point search). The rows of the Verilog-A model, the logic and its flow are
 not built yet and have no figure. Everything that is not met stands in signoff/pending.
 
 The rows at the crossings of the ranges are the project's own, in signoff/polagil.toml and, for
 the passives against the transistors, signoff/polagil_crossings.toml. Each holds the settings where
-the filter failed there. The law rows at tt, 85 C, |A| = 3 and at ss, 85 C, 3.0 V, |A| = 2 are
-met; every other one is unmet (signoff/pending gives each figure). Their figures come from `make
-crossings` (doc/runs.md) on the extracted core of commit 35fe725, before the trim below, from 00:10 to 02:35 UTC on 2026-12-25, while other jobs shared the machine. The power-up
-bench gives the three corners' Q, f0 and law of run H to within 0.01 at every setting. The runs at
-tt, 85 C, at ss, 85 C, 3.6 V (|A| = 0 to 2), at tt, -40 C, 3.6 V, |A| = 3, with ss MOS and fast
-passives at |A| = 3 and with ff MOS and slow passives were stopped unfinished at 02:35 UTC, their
-operating point search past 20 minutes under that load. Those rows' figures come from the whole CI
-run of commit 10ceda6 on a clean clone with an empty HOME (2026-12-25, 02:34 to 04:01 UTC, 86
-minutes 47 seconds), which ran every crossing row, ended SIGNOFF OPEN on signoff/polagil.toml and
-signoff/polagil_crossings.toml and SIGNOFF PASS on signoff/polagil_core.toml, with 106 tests
-passed. The feedback slices' references at 0.92 of INT2's came after those runs; they change
-the figures at |A| = 1 to 3. Since then the law at tt, 85 C, |A| = 3 is 3.59% with a 3.0 V supply
-and 2.43% with 3.6 V, against 6.70 and 6.08% before (rows crossing_tt_85_3v0_law and
-crossing_tt_85_3v6_law, `signoff sim signoff/polagil.toml powerup --corner tt --at acode=3 --at
-law=1 --at temp=85 --at vdd=V --at vdd_dig=D`, 2026-12-25 08:35 to 08:54 UTC), the law at ss,
-85 C, 3.0 V, |A| = 2 is 2.67% against 6.35%, and Q at ff, 85 C, 3.0 V, |A| = 3 is 7.55 against
-7.63 (doc/failures.md). At tt, 85 C no operating point equals the state that the power-up reaches,
-so the power-up bench reads S21 there from the response to a 10 mV pulse at that state. Three
-recorded repair attempts (doc/failures.md) did not bring Q into 3.5
-to 7 at the crossings, and none is in the design.
+the filter failed there before the feedback references' trim, and run J runs each one. The law
+rows at tt, 85 C, |A| = 3 (3.62% with a 3.0 V supply and 3.27% with 3.6 V) and at ss, 85 C,
+3.0 V, |A| = 2 (2.67%) are met; every other one is unmet, and signoff/pending gives its figure from
+run J. Before the trim the same bench read 7.50 and 6.97% at tt, 85 C, |A| = 3 (on the circuit of
+commit 634dcf8, 2026-12-25, 10:51 to 10:58 UTC), and the ss, 85 C law was 6.35%
+(doc/failures.md). At tt, 85 C no operating point equals the state that the power-up reaches, so
+the power-up bench reads S21 there from the response to a 10 mV pulse at that state; at tt, 85 C,
+3.0 V, |A| = 3 the two methods agree within 0.1 MHz and 0.01 in Q. The table of every setting at
+every crossing in doc/runs.md (`make crossings`) is of commit 35fe725, before the trim, and was not
+run again. Three recorded repair attempts (doc/failures.md) did not bring Q into 3.5 to 7 at the
+crossings, and none is in the design.
 
 The drawn core (doc/layout.md) measures 193,190 um2 and the drawn bias cell 206,190 um2. Both pass
 the kit's KLayout DRC with no error and match their schematics in LVS, and the planted layout fault
 is caught by LVS. The planted circuit fault (slice 0's bias output at twice its width) takes f0 at
 |A| = 0 over 240 MHz, and f0_base catches it.
 
-Run H took 50 minutes 16 seconds on this machine's 8 cores, as measured by `time`, against an aim of
-30 minutes. Most of it is the start-up bench at |A| = 3, whose runs take over 30 minutes each on the
-extracted core. It passed its 86 tests, ended SIGNOFF OPEN on signoff/polagil.toml and SIGNOFF PASS
-on signoff/polagil_core.toml with both planted faults caught, and exited with status 0. The earlier
-schematic results (runs B to D) are in the history of this file.
+Run J took 71 minutes 30 seconds on this machine's 8 cores, as measured by `time`, against an aim
+of 30 minutes. Most of it is the start-up and power-up benches at |A| = 3 on the extracted core.
+It passed its 107 tests, ended SIGNOFF OPEN on signoff/polagil.toml and
+signoff/polagil_crossings.toml and SIGNOFF PASS on signoff/polagil_core.toml, with both planted
+faults caught, and make check finished without error. Run H took 50 minutes 16 seconds. The earlier schematic results (runs B to D) are in the history of this file.
 
-The rows hop and startup_settings came after run H. Their figures come from single `signoff sim`
-runs of commit b9fa47e on the extracted core, from 19:29 to 21:27 UTC on 2026-12-24, while other
+The rows hop and startup_settings came after run H. Before run J their figures came from single
+`signoff sim` runs of commit b9fa47e on the extracted core, from 19:29 to 21:27 UTC on 2026-12-24, while other
 jobs shared the machine (signoff/pending names each run). That start-up bench runs the power-up at
 a 1 ns step limit and only the idle check and the measured window at the fine step, which a
 Verilog-A step bound holds (benches/step_bound.va), and it stops at the stimulus when the idle check
-fails. It gives the six startup runs of run H to the digit shown above, and an idle ratio of 3.45
-at slow_cold |A| = 3 against run H's 3.47. The runs took these times under that load:
+fails. It gave the six startup runs of run H to the digit, and an idle ratio of 3.45 at slow_cold
+|A| = 3 against run H's 3.47. The runs took these times under that load:
 
 | bench | tt | slow_cold | fast_hot | cut-off |
 |---|---|---|---|---|

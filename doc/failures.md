@@ -498,12 +498,13 @@ figures.
 
 ## Tuning law at tt, 85 C, |A| = 3 (mended)
 
-From a power-up at tt, 85 C, |A| = 3, f0 stood 6.70% over 4 f0(0) with a 3.0 V supply and
-6.08% with 3.6 V, against 6% (rows crossing_tt_85_3v0_law and crossing_tt_85_3v6_law, powerup
-bench, extracted core, the circuit of commit 634dcf8 with the present bench, 2026-12-25 08:46 to
-08:54 UTC). Q at |A| = 3 was 3.60 and 3.30. Before the bench took the pulse response
-below, these runs gave no figure: the operating point after each power-up failed in Newton, and
-ngspice's transient fallback ran past the bench's 30 minutes (06:53 to 07:23 UTC).
+From a power-up at tt, 85 C, |A| = 3, f0 stood 7.50% over 4 f0(0) with a 3.0 V supply (834.0
+MHz, Q 4.44) and 6.97% with 3.6 V (880.7 MHz, Q 4.04), against 6% (the decks of rows
+crossing_tt_85_3v0_law and crossing_tt_85_3v6_law, powerup bench as it stands, extracted core, on
+the circuit of commit 634dcf8, run by ngspice directly, 2026-12-25 10:51 to 10:58 UTC). Before the
+bench took the pulse response below, these runs gave no figure: the operating point after each
+power-up failed in Newton, and ngspice's transient fallback ran past the bench's 30 minutes (06:53
+to 07:23 UTC).
 
 Cause. The lead of RB in series with C_B lifts f0 at |A| = 3 over four times f0(0) by 5.75% at tt,
 27 C (run H), and heat adds about 2% at 3.0 V, as rsil rises from 44.0 to 52.0 ohm while the loop's
@@ -526,9 +527,9 @@ from the tuning bench on the extracted core at tt (`signoff sim signoff/polagil.
 INT2's reference moves f0(0) as well: f0(3) 0.16% up with the law 2.4% lower puts f0(0) about 2.5%
 up, which would take fast_hot's 229.4 MHz to about 235 MHz, 2% under the limit, so the feedback
 side was trimmed instead. At 0.94, slow_cold gave 0.67 and 3.03% at |A| = 1 and 3 with Q 4.04
-and 6.22. With 0.92 the power-up at tt, 85 C, |A| = 3 gives 3.59% at 3.0 V (Q 4.46) and 2.43% at
-3.6 V (Q 3.35, under 3.5 as before the trim, now in the row crossing_tt_85_3v6_q); the law at ss,
-85 C, 3.0 V, |A| = 2 falls from 6.35 to 2.67%, and Q at ff, 85 C, 3.0 V, |A| = 3 from 7.63 to
+and 6.22. With 0.92 the power-up at tt, 85 C, |A| = 3 gives 3.62% at 3.0 V (804.4 MHz, Q 4.46)
+and 3.27% at 3.6 V (850.2 MHz, Q 4.08) in run J of README.md; the law at ss, 85 C, 3.0 V, |A| = 2
+falls from 6.35 to 2.67%, and Q at ff, 85 C, 3.0 V, |A| = 3 from 7.63 to
 7.55 (powerup bench, extracted core, 2026-12-25 07:22 to 08:46 UTC). The core's own configuration
 passes with it (core_tuning_law 2.26%, DRC and LVS of the bias cell, 07:24 UTC).
 
@@ -539,6 +540,11 @@ minutes per try and ended with VCM1 at 0 V, a whole VCM1 from the state. The pow
 tries the nodesets first and the plain operating point second, with a short transient fallback
 for a settled state (an oscillating one keeps the long one), and where neither equals a state that
 holds within 10 mV over the window, takes S21 from the response to a 10 mV pulse from the source at
-that state, over 200 ns at a 10 ps step. Both methods ran at tt, 85 C, 3.0 V, |A| = 3 with the trim: f0 804.5 and 804.1 MHz, Q 4.45
-and 4.46, law error 3.70 and 3.59%. A 50 ps Gear step read f0 2.0% low there, and a tank at
-850 MHz 2.3% low (by hand); the known-answer case runs a tank at 900 MHz.
+that state, over 200 ns at a 7 ps step. Both methods ran at tt, 85 C, 3.0 V, |A| = 3 with the
+trim: f0 804.5 and 804.4 MHz, Q 4.45 and 4.46, law error 3.70 and 3.62%. A 50 ps Gear step read f0
+2.0% low there, and a tank at 850 MHz 2.3% low (by hand); the known-answer case runs a tank at
+900 MHz. At a 10 ps step, on the span's own grid, the transient at 3.6 V ended with a last step
+6e-22 s short, ngspice stopped on a step too small, and the spoiled last points took the reading to
+843.3 MHz and Q 3.35 against 850.2 and 4.08 at 7 ps; the CI run of commit bd33feb failed on it,
+and a span 5 ps longer printed back as 2.7e-06 and changed nothing.
+Figures read at 10 ps before that, 6.70 and 6.08% for the circuit before the trim, are void.
