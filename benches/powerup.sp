@@ -166,18 +166,16 @@ foreach pass $passes
   end
   set state_error$pass = "$state_error_now"
 
-  if done eq 0
+  if done
+    ac dec 400 50meg 3g
+  else
     if $drift_now gt 10
       echo "powerup: no operating point at the state reached, and the state moves $drift_now mV over the window"
       quit 1
     end
-  end
-  if done
-    ac dec 400 50meg 3g
-  else
     * No operating point equals a state that holds within 10 mV over the window (tt, 85 C,
     * |A| = 3): S21 from the response to the pulse at the end of the same power-up, over
-    * pulse_span at a 7 ps step, as the ratio of the two spectra at 1/pulse_span steps. Gear
+    * pulse_span at a 7 ps step, as the ratio of the two spectra at steps of 1/span. Gear
     * at 50 ps puts a tank at 850 MHz 2.3% low; at 10 ps within 0.1% (run by hand).
     * spec's transform runs with exp(+j w t), so both are conjugated to the AC sign convention,
     * which the sign of Q needs. spec takes no step under 1/span, and strays from the transform
