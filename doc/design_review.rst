@@ -222,3 +222,8 @@ Findings on the second cut
      - Claims narrowed to the operating point at three corners; -40 dBm
        stated, -30 dBm fails.
      - Channel runs named in README.
+   * - Doc2
+     - ff, -40 C, 3.0 V, |A| = 2 was called quiet; it oscillates.
+     - misleading
+     - The powerup bench's 0.5 ns Gear step damps it; README and pending corrected.
+     - Row crossing_ff_m40_3v0_swing.

@@ -16,7 +16,8 @@ every corner they name. At |A| = 3 it also has a second, oscillating state. At s
 it powers up oscillating, and a change from |A| = 0 to 3 in operation leaves it oscillating at tt,
 slow_cold and fast_hot. At the crossings of the supply, temperature and passives ranges it leaves
 its window. Cold, with typical or fast transistors, Q at |A| = 2 and 3 rises over 7, up to 43 at
-ff, -40 C, 3.0 V, and the filter powers up oscillating at |A| = 3. Hot, with typical or slow
+ff, -40 C, 3.0 V, and the filter powers up oscillating at |A| = 3 (and at |A| = 2 at ff, 3.0 V,
+with a 0.5 us supply ramp). Hot, with typical or slow
 transistors, Q at |A| = 1 and 2 falls under 3.5, down to 2.4 at ss, 85 C, 3.6 V, and at ss, 85 C,
 |A| = 3 it powers up with L on its clamp and passes no band. At ff, 85 C, 3.0 V, Q at |A| = 3 is
 7.55. f0 at |A| = 0 is 248.5 MHz at ff, -40 C, 3.6 V, over its 240 MHz. The tuning law holds at
